@@ -57,7 +57,7 @@ def wake(record, par):
     valid = valid[(valid > par["release"]) & (valid < end)]
     expected = wakeup.ideal_code(par["vin"])
     seconds, final_error, early = wakeup.wakeup(arrivals, found, valid[0] if len(valid) else None,
-                                                par["release"], expected)
+                                                par["release"], expected, settle=par["settle"])
     return {"wakeup_ns": 1e9 * seconds, "final_error_lsb": final_error, "valid_bad_codes": early,
             "final_code": int(found[-1]), "expected_code": expected}
 
@@ -79,6 +79,7 @@ BENCHES = {
     "offset": (offset_run, ["clk", "vinp", "vinn", *codes.BITS]),
     "sine": (sine, ["clk", "vinp", "vinn", *codes.BITS]),
     "wakeup": (wake, ["clk", "valid", *codes.BITS]),
+    "wakeup_stopped": (wake, ["clk", "valid", *codes.BITS]),
     "sh_linearity": (sh_levels, ["clk", "vinp", "vinn", "outp", "outn"]),
 }
 

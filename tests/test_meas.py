@@ -57,6 +57,29 @@ def test_dnl_worst_is_found_in_both_orders():
         assert dnl == pytest.approx(0.4, abs=0.05)
 
 
+def test_inl_has_its_size_in_both_signs():
+    # one transition moved by 0.5 LSB: the INL there is 0.5 LSB less the little that the fitted line takes up
+    fine = np.linspace(-0.4, 0.39, 1024)
+    for shift in (0.5, -0.5):
+        edges = (np.arange(64) - 32) * linearity.LSB
+        edges[40] += shift * linearity.LSB
+        found = np.searchsorted(edges, fine, side="right") - 1
+        dnl, inl = linearity.dnl_inl(fine, found)
+        assert inl == pytest.approx(0.5, abs=0.04)
+        assert dnl == pytest.approx(0.5, abs=0.05)
+
+
+def test_inl_of_a_bow():
+    # transitions bent by a parabola 1 LSB high at mid-scale; against its best line the bow is -1/3 at mid-scale
+    # and +2/3 at the ends, less the resolution of 1024 steps over the range
+    fine = np.linspace(-0.4, 0.39, 4096)
+    codes_ = np.arange(64)
+    edges = (codes_ - 32) * linearity.LSB + linearity.LSB * (1 - ((codes_ - 32) / 32.0) ** 2)
+    found = np.searchsorted(edges, fine, side="right") - 1
+    _, inl = linearity.dnl_inl(fine, found)
+    assert inl == pytest.approx(0.6, abs=0.1)
+
+
 # offset
 
 def test_offset_sign_is_kept():
@@ -118,6 +141,13 @@ def test_wakeup_ends_at_the_next_good_code():
     assert found["wakeup_ns"] == pytest.approx(800, abs=1)
     assert found["valid_bad_codes"] == 2
     assert found["final_error_lsb"] == 0
+
+
+def test_a_bad_code_read_after_valid_rises_counts():
+    # VALID rises 3 ns after the edge that brings a code 19 LSB off; the code is read 20 ns after its edge
+    found = figures("wakeup", "wakeup_valid_after_edge")
+    assert found["valid_bad_codes"] == 1
+    assert found["wakeup_ns"] == pytest.approx(800, abs=1)
 
 
 def test_a_converter_that_never_starts_is_caught():

@@ -28,7 +28,11 @@ def record(name, inputs, convert, cycles_after=4, valid_at=None, columns=("vinp"
     for cycle in range(count):
         start = cycle * PERIOD
         code = codes.get(cycle, codes.get(max((c for c in codes if c <= cycle), default=-1), 0))
-        for offset, clk in ((0, 0.0), (edge, VDD), (PERIOD / 2, VDD), (PERIOD / 2 + edge, 0.0), (PERIOD - edge, 0.0)):
+        points = [(0, 0.0), (edge, VDD), (PERIOD / 2, VDD), (PERIOD / 2 + edge, 0.0), (PERIOD - edge, 0.0)]
+        if valid_at is not None and edge < valid_at - start - edge < valid_at - start < PERIOD / 2:
+            # VALID rises within the clock-high half: give its edge rows of its own
+            points[2:2] = [(valid_at - start - edge, VDD), (valid_at - start, VDD)]
+        for offset, clk in points:
             time = start + offset
             sample = min(max(time / PERIOD - 1.5, 0), len(inputs) - 1)
             volts = np.interp(sample, np.arange(len(inputs)), inputs)
@@ -78,6 +82,10 @@ def main():
     parameters("wakeup_late_code", vdd=VDD, release=100e-9, settle=20e-9, vin=0.27)
     record("wakeup_stuck", dc, lambda k, v: 31, valid_at=650e-9)
     parameters("wakeup_stuck", vdd=VDD, release=100e-9, settle=20e-9, vin=0.27)
+    # VALID rises 3 ns after the edge that brings the last code outside +-1 LSB (800 ns); that code is read
+    # 20 ns after its edge, with VALID already high, so it is presented as valid
+    record("wakeup_valid_after_edge", dc, lambda k, v: wrong.get(k, ideal(v)), valid_at=803e-9)
+    parameters("wakeup_valid_after_edge", vdd=VDD, release=100e-9, settle=20e-9, vin=0.27)
 
     levels = np.linspace(-0.4, 0.4, 9)
     bow = {4: 0.002}
