@@ -1,13 +1,21 @@
 # safpipe6 build: leaf-cell netlists from xschem, the co-simulated correction logic, benches and sign-off.
 
-CELLS := tgate ota_sh ota_mdac cmfb strongarm strongarm_mid dacsel clkgen bias refamp
+CELLS := tgate ota_sh ota_m1 ota_mdac cmfb strongarm strongarm_mid dacsel clkgen bias refamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/safpipe6.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1'
 
-.PHONY: all netlists cosim typ test pytest signoff clean
+.PHONY: all netlists cosim layout typ test pytest signoff blocks block-offsets crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
+
+# drawn blocks: one KLayout script each, run by the Python that has the klayout module
+PYTHON_EXE ?= python3
+layout: build/gds/sh.gds
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
 
 netlists: $(NETLISTS)
 
@@ -29,11 +37,43 @@ typ: all
 	signoff sim $(CONFIG) ramp sine --corner typ || echo "make typ: a row is missed or a run failed (see above)"
 	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build
 
+# block benches at the three corners, outside CI; each run's printed figures go to build/blocks/BENCH.CORNER.log
+BLOCK_BENCHES := ron leakage bias_block clkgen_block comparator_block flash_block refgen_block sh_block mdac23_settle
+OFFSET_BENCHES := ota_mdac_offset
+blocks: all
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in typ slow fast; do \
+	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner"; \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 \
+	    || echo "  failed: see build/blocks/$$bench.$$corner.log"; \
+	done; done
+
+# the blocks' own offsets over 20 fixed-seed mismatch samples at each corner
+block-offsets: all
+	@mkdir -p build/blocks
+	@for bench in $(OFFSET_BENCHES); do for corner in typ slow fast; do \
+	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner --samples 20"; \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner --samples 20 > build/blocks/$$bench.$$corner.log 2>&1 \
+	    || echo "  failed: see build/blocks/$$bench.$$corner.log"; \
+	done; done
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold ss_hot ff_hot_low ff_cold_high ss_bcs ff_wcs
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner"; \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || echo "  failed: see build/crossings/$$bench.$$corner.log"; \
+	done; done
+
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/ (the converter, and each drawn block of kind analog), one after the other
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: all pytest signoff
 	@echo "Open items (signoff/pending):"

@@ -1,6 +1,5 @@
 * bias: unit mirror currents on vbn and vbp, and supply current in power-down
 .param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .options method=gear reltol=1e-4
 .include ../build/xschem/bias.spice
 

@@ -1,8 +1,4 @@
-* StrongARM comparator: threshold by bisection and decision time at 1 mV overdrive
-.param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* StrongARM comparator behind its 20 kOhm gate isolation: threshold by bisection and decision time at 1 mV
 .include ../build/xschem/strongarm.spice
 .options method=gear reltol=1e-4
 
@@ -28,10 +24,16 @@ rrefn srefn refn 7.5k
 crefp refp 0 0.5p
 crefn refn 0 0.5p
 
-* strobe with the edge of a clock-generator output
-vclk clk 0 pulse(0 {vdd} 1n 0.15n 0.15n 5n 20n)
+* strobe with the edge of a clock-generator output; the second strobe 50 ns after the input step, as in the
+* converter, where the held gates track their 20 kOhm feed through a whole phase
+vclk clk 0 pulse(0 {vdd} 1n 0.15n 0.15n 5n 60n)
 
-xdut inp inn refp refn clk outp outn vdd vss strongarm
+* 20 kOhm gate isolation, as in the MDACs and the flash
+xrgp inp gp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrgn inn gn vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrrp refp rp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xrrn refn rn vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xdut gp gn rp rn clk outp outn vdd vss strongarm
 * next-stage logic inputs
 coutp outp 0 10f
 coutn outn 0 10f
@@ -61,7 +63,7 @@ while s < 2
     let vn = vcm - mid / 2
     alter vinp dc = vp
     alter vinn dc = vn
-    tran 20p 26n
+    tran 20p 66n
     let d = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     if d > 0
       let hi = mid
@@ -87,9 +89,9 @@ alter vinp dc = vp
 alter vinn dc = vn
 alter @vprep[pulse] = [ -0.1 0 10n 0.2n 0.2n 100n 200n ]
 alter @vpren[pulse] = [ 0.1 0 10n 0.2n 0.2n 100n 200n ]
-tran 5p 26n
+tran 10p 66n
 let vhalf = v(vdd)[0] / 2
-meas tran tpos trig v(clk) val=$&vhalf rise=2 targ v(outp) val=$&vhalf rise=1
+meas tran tpos trig v(clk) val=$&vhalf rise=2 targ v(outp) val=$&vhalf td=60n rise=1
 set tp = "$&tpos"
 let vd = sides[1] - 0.001
 let vp = vcm + vd / 2
@@ -98,9 +100,9 @@ alter vinp dc = vp
 alter vinn dc = vn
 alter @vprep[pulse] = [ 0.1 0 10n 0.2n 0.2n 100n 200n ]
 alter @vpren[pulse] = [ -0.1 0 10n 0.2n 0.2n 100n 200n ]
-tran 5p 26n
+tran 10p 66n
 let vhalf = v(vdd)[0] / 2
-meas tran tneg trig v(clk) val=$&vhalf rise=2 targ v(outn) val=$&vhalf rise=1
+meas tran tneg trig v(clk) val=$&vhalf rise=2 targ v(outn) val=$&vhalf td=60n rise=1
 let tn = tneg
 let decision_ns = 1e9 * $tp
 if tn > $tp

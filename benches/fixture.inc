@@ -1,4 +1,4 @@
-* safpipe6 bench fixture: supplies, clock, bias, reference, input network, the macro and its correction logic
+* safpipe6 bench fixture: the bench sources, the macro and its correction logic
 .include ../spice/safpipe6.spice
 .include ../spice/sh.spice
 .include ../spice/mdac1.spice
@@ -6,37 +6,27 @@
 .include ../spice/flash.spice
 .include ../spice/refgen.spice
 
-.param vdd=1.2 period=100n trelease=150n tstop_clock=1 tstart_clock=2 tpd_again=1 trelease2=2
-
-* supply from zero over 50 ns, so every node starts discharged (a 10 ns ramp stopped ngspice at slow)
-Vdd vdd 0 pwl 0 0 50n {vdd}
-
-* 0.4 V reference through the bench's 1 kOhm
-Vref vrefsrc 0 0.4
-Rref vrefsrc vref 1k
-
-* 1 uA into the bias pin from VDD, 10 MOhm beside the source
-Ibias vdd ibias 1u
-Rbias vdd ibias 10meg
-
-* clock with 0.5 ns edges through 50 Ohm; it can be held high from tstop_clock to tstart_clock
-Vclk clkrun 0 pulse 0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period}
-Vclkhold clkhold 0 pwl 0 0 {tstop_clock} 0 {tstop_clock+0.5n} {vdd} {tstart_clock} {vdd} {tstart_clock+0.5n} 0
-Bclk clksrc 0 v = max(v(clkrun), v(clkhold))
-Rclk clksrc clk 50
-
-* power-down released at trelease, entered again at tpd_again and released again at trelease2
-Vpd pdsrc 0 pwl 0 0 10n {vdd} {trelease} {vdd} {trelease+0.5n} 0 {tpd_again} 0 {tpd_again+0.5n} {vdd}
-+ {trelease2} {vdd} {trelease2+0.5n} 0
-Rpd pdsrc pd 50
-
-* column source: 1 kOhm and 1 pF per side
-Rinp vinp pinp 1k
-Rinn vinn pinn 1k
-Cinp pinp 0 1p
-Cinn pinn 0 1p
+.include sources.inc
 
 Xdut vdd 0 pinp pinn vref ibias clk pd s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f0 f1 f2 f3 f4 f5 f6 cko run safpipe6
+
+* the logic's input pins and wiring: 6 fF on each raw decision and on RUN, and a clock tree of 40 registers
+* (about 120 fF) on CKO
+Xls1_1 s1_1 0 cparasitic c=6f
+Xls1_0 s1_0 0 cparasitic c=6f
+Xls2_1 s2_1 0 cparasitic c=6f
+Xls2_0 s2_0 0 cparasitic c=6f
+Xls3_1 s3_1 0 cparasitic c=6f
+Xls3_0 s3_0 0 cparasitic c=6f
+Xlf0 f0 0 cparasitic c=6f
+Xlf1 f1 0 cparasitic c=6f
+Xlf2 f2 0 cparasitic c=6f
+Xlf3 f3 0 cparasitic c=6f
+Xlf4 f4 0 cparasitic c=6f
+Xlf5 f5 0 cparasitic c=6f
+Xlf6 f6 0 cparasitic c=6f
+Xlrun run 0 cparasitic c=6f
+Xlcko cko 0 cparasitic c=120f
 
 * correction logic in Icarus, one input and one output vector
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/correct_cosim.vvp"]

@@ -1,6 +1,5 @@
 * Off-state leakage per um of width, sg13_lv, full VDD across, gate leakage included (run at the fast corner)
 .param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .options method=gear reltol=1e-4
 
 * NMOS: gate, source, bulk at vss, drain at vdd

@@ -1,7 +1,4 @@
 safpipe6 offset: 40 samples across +-1 LSB around mid-scale
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include fixture.inc
 
 .param tfirst=1.2u xstart=-0.0125 span=0.025

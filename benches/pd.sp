@@ -1,7 +1,4 @@
 safpipe6 pd: supply current in power-down, first with CLK stopped high before PD rises, then with CLK running
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include fixture.inc
 
 * converting from 150 ns; CLK held high from 1.525 us; PD rises at 1.8 us; CLK runs again from 3.825 us

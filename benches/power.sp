@@ -1,7 +1,4 @@
 safpipe6 power: mean power at 10 MS/s converting a full-scale sine, over 1 us after 1 us
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include fixture.inc
 
 .param amplitude=0.39 ftone={61/128/period}

@@ -1,7 +1,4 @@
 safpipe6 ramp: 128 samples across full scale, 0.5 LSB a step
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include fixture.inc
 
 * ramp starts a quarter LSB above -FS so the levels straddle the code edges
@@ -10,7 +7,7 @@ Vinp vinp 0 pwl 0 {0.6+xstart/2} {tfirst} {0.6+xstart/2} {tfirst+12.8u} {0.6+(xs
 Vinn vinn 0 pwl 0 {0.6-xstart/2} {tfirst} {0.6-xstart/2} {tfirst+12.8u} {0.6-(xstart+span)/2}
 
 .control
-save clk vinp vinn d5 d4 d3 d2 d1 d0 vdd
+save clk vinp vinn d5 d4 d3 d2 d1 d0 vdd xdut.vrefp xdut.vrefn s1_1 s1_0 s2_1 s2_0 s3_1 s3_0
 tran 0.1n 14.4u 0 2n uic
 meas tran vdd_level find v(vdd) at=1u
 set wr_singlescale
@@ -19,5 +16,28 @@ wrdata ramp.txt clk vinp vinn d5 d4 d3 d2 d1 d0
 echo vdd $&vdd_level > ramp.par
 echo first 1.2e-6 >> ramp.par
 echo count 128 >> ramp.par
+
+* VREFP - VREFN at the end of amplify phases, 1 ns before a CLK edge every 400 ns of the ramp: MDAC1 and MDAC3
+* amplify while CLK is high, MDAC2 while it is low
+let vdiff = v(xdut.vrefp) - v(xdut.vrefn)
+let ends = vector(32)
+let k = 0
+while k < 32
+  let tk = 1.2u + 4*k*100n + 99n*(k % 2) + 49n*(1 - k % 2)
+  meas tran vk find vdiff at=$&tk
+  let ends[k] = vk
+  let k = k + 1
+end
+let vref_diff_mv = 1000*mean(ends)
+let vref_spread_mv = 1000*(vecmax(ends) - vecmin(ends))
+print vref_diff_mv vref_spread_mv
+
+* each stage comparator must take both states over the ramp: the swing of its held decision, in V
+foreach bit s1_1 s1_0 s2_1 s2_0 s3_1 s3_0
+  meas tran hi max v($bit) from=1.2u to=14.4u
+  meas tran lo min v($bit) from=1.2u to=14.4u
+  let swing_$bit = hi - lo
+end
+print swing_s1_1 swing_s1_0 swing_s2_1 swing_s2_0 swing_s3_1 swing_s3_0
 .endc
 .end

@@ -1,12 +1,12 @@
-* refgen with bias: start-up from all-zero, reference errors, kick recovery, currents, power-down current
-.param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* refgen with bias: start-up from all-zero, reference errors, kick recovery, tap moves at the comparator
+* strobes, currents, power-down current
 .options method=gear reltol=1e-4
 .include ../build/xschem/bias.spice
 .include ../build/xschem/refamp.spice
 .include ../spice/refgen.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/strongarm_mid.spice
+.include ../spice/flash.spice
 
 * supplies: bias and refgen on separate sources to split the current
 vddb vddb 0 {vdd}
@@ -28,6 +28,26 @@ xr vref pd pdb boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vd
 * amplify-phase kick: 60 fC from VREFP into VREFN in 4 ns at 1.5 us
 ik vrefp vrefn pwl(0 0 1.5u 0 1.5005u 15u 1.5035u 15u 1.504u 0)
 
+* readers of the taps from 1.7 us: the flash and MDAC2's two comparators on cmpb (CLK low), MDAC1's and
+* MDAC3's four on cmpa (CLK high), each gate through 20 kOhm; their signal inputs sit at 0.6 V
+vstb cmpb 0 pulse(0 {vdd} 1.75u 0.3n 0.3n 49.5n 100n 2)
+vsta cmpa 0 pulse(0 {vdd} 1.7u 0.3n 0.3n 49.5n 100n 3)
+vsig sig 0 0.6
+xfl sig sig t45 t50 t55 t60 t65 t70 t75 cmpb f0 f1 f2 f3 f4 f5 f6 vddr vss flash
+xgs sig gs vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr65 t65 g65 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr55 t55 g55 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr65a t65 g65a vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr55a t55 g55a vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr65c t65 g65c vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr55c t55 g55c vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xm2u gs gs g65 g55 cmpb m2u m2ub vddr vss strongarm
+xm2l gs gs g55 g65 cmpb m2l m2lb vddr vss strongarm
+xm1u gs gs g65a g55a cmpa m1u m1ub vddr vss strongarm
+xm1l gs gs g55a g65a cmpa m1l m1lb vddr vss strongarm
+xm3u gs gs g65c g55c cmpa m3u m3ub vddr vss strongarm
+xm3l gs gs g55c g65c cmpa m3l m3lb vddr vss strongarm
+
 * loads: taps 0.5 pF each, bias lines of the other blocks
 cl1 vcm 0 0.5p
 cl2 vcmi 0 0.5p
@@ -42,33 +62,20 @@ cvbn vbn 0 2p
 cvbp vbp vddb 4p
 
 .control
-save vrefp vrefn vcm vcmi vbn vbp i(vddb) i(vddr)
+save vrefp vrefn vcm vcmi t45 t50 t55 t65 t70 t75 vbn vbp i(vddb) i(vddr)
 tran 0.5n 2.9u uic
 meas tran vpf find v(vrefp) at=1.49u
 meas tran vnf find v(vrefn) at=1.49u
 meas tran vcmf find v(vcm) at=1.49u
 meas tran vcmif find v(vcmi) at=1.49u
 * start-up: last exit from a +-2 mV band around the settled value, both rails
-let vph = vpf+2m
-let vpl = vpf-2m
-let vnh = vnf+2m
-let vnl = vnf-2m
-let tsu = 100n
-meas tran tp1 when v(vrefp)=vph cross=last from=100n to=1.49u
-if tp1 > tsu
-  let tsu = tp1
-end
-meas tran tp2 when v(vrefp)=vpl cross=last from=100n to=1.49u
-if tp2 > tsu
-  let tsu = tp2
-end
-meas tran tn1 when v(vrefn)=vnh cross=last from=100n to=1.49u
+let errp = abs(v(vrefp) - vpf)
+let errn = abs(v(vrefn) - vnf)
+meas tran tp1 when errp=2m cross=last from=100n to=1.49u
+meas tran tn1 when errn=2m cross=last from=100n to=1.49u
+let tsu = tp1
 if tn1 > tsu
   let tsu = tn1
-end
-meas tran tn2 when v(vrefn)=vnl cross=last from=100n to=1.49u
-if tn2 > tsu
-  let tsu = tn2
 end
 let refgen_startup_ns = (tsu-100n)*1e9
 meas tran vpmax max v(vrefp) from=100n to=1.49u
@@ -96,7 +103,7 @@ meas tran d40 find dref at=1.54u
 let kick_mv = (d0-dmin)*1e3
 let kick_err40_mv = (d0-d40)*1e3
 let dlo = d0-2m
-meas tran tk when dref=dlo cross=last from=1.5u to=1.99u
+meas tran tk when dref=dlo cross=last from=1.5u to=1.69u
 let kick_recover_ns = (tk-1.5u)*1e9
 meas tran ir avg i(vddr) from=1.3u to=1.49u
 meas tran ib avg i(vddb) from=1.3u to=1.49u
@@ -110,6 +117,24 @@ let bias_pd_ua = -ipb*1e6
 let vrefp_pd_mv = vpd_p*1e3
 print refgen_startup_ns vrefp_err_mv vrefn_err_mv vcm_err_mv vcmi_err_mv vrefp_overshoot_mv vrefn_overshoot_mv
 print vbn_overshoot_mv vbp_undershoot_mv vbn_err_end_init_mv
+* tap moves at the strobes, against the level just before the first one
+let tapmax = 0
+foreach tp vcm vcmi t45 t50 t55 t65 t70 t75
+  meas tran v0_$tp find v($tp) at=1.695u
+  meas tran vmin_$tp min v($tp) from=1.7u to=1.99u
+  meas tran vmax_$tp max v($tp) from=1.7u to=1.99u
+  let mv = 1e3 * (v0_$tp - vmin_$tp)
+  let mu = 1e3 * (vmax_$tp - v0_$tp)
+  if mu > mv
+    let mv = mu
+  end
+  if mv > tapmax
+    let tapmax = mv
+  end
+  echo "tap_move_mv_$tp = $&mv"
+end
+let tap_move_mv = tapmax
+print tap_move_mv
 print kick_mv kick_err40_mv kick_recover_ns refgen_ua bias_ua refgen_pd_ua bias_pd_ua vrefp_pd_mv
 .endc
 .end

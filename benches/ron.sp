@@ -1,6 +1,5 @@
 * on-resistance of the unit transmission gate over 0.4 to 0.8 V
 .param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .options method=gear reltol=1e-4
 .include ../build/xschem/tgate.spice
 

@@ -1,36 +1,21 @@
 safpipe6 sh_linearity: S/H held value at 33 levels across full scale, loaded by MDAC1 and its comparators
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/sh.spice
 .include ../spice/mdac1.spice
 .include ../spice/refgen.spice
 
-.param vdd=1.2 period=100n trelease=150n tfirst=1.2u xstart=-0.4 span=0.8
+.include sources.inc
 
-Vdd vdd 0 pwl 0 0 50n {vdd}
-Vref vrefsrc 0 0.4
-Rref vrefsrc vref 1k
-Ibias vdd ibias 1u
-Rbias vdd ibias 10meg
-Vclk clksrc 0 pulse 0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period}
-Rclk clksrc clk 50
-Vpd pdsrc 0 pwl 0 0 10n {vdd} {trelease} {vdd} {trelease+0.5n} 0
-Rpd pdsrc pd 50
+.param tfirst=1.2u xstart=-0.4 span=0.8
 
 * a level every 25 mV at the sampling edges
 Vinp vinp 0 pwl 0 {0.6+xstart/2} {tfirst} {0.6+xstart/2} {tfirst+3.2u} {0.6+(xstart+span)/2}
 Vinn vinn 0 pwl 0 {0.6-xstart/2} {tfirst} {0.6-xstart/2} {tfirst+3.2u} {0.6-(xstart+span)/2}
-Rinp vinp pinp 1k
-Rinn vinn pinn 1k
-Cinp pinp 0 1p
-Cinn pinn 0 1p
 
-Xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb cmpa cmpb init initb run pdb vdd 0 clkgen
+Xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb cmpa cmpb init initb run pdb cko vdd 0 clkgen
 Xbias ibias pd vbn vbp vdd 0 bias
 Xref vref pd pdb init vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vdd 0 refgen
 Xsh pinp pinn outp outn p1 p1b p1e p1eb p2 p2b p2e p2eb init initb vcm vbn vbp pd vdd 0 sh
-Xm1 outp outn r1p r1n p2 p2b p2e p2eb p1 p1b cmpa init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp pd
+Xm1 outp outn r1p r1n p2 p2b p2e p2eb p1 p1b p1e p1eb cmpa init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp pd
 + s1_1 s1_0 vdd 0 mdac1
 
 .control

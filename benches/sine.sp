@@ -1,7 +1,4 @@
 safpipe6 sine: 128 samples of a coherent 61-cycle tone (4.77 MHz) at -0.2 dBFS
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include fixture.inc
 
 .param tfirst=1.2u amplitude=0.39 ftone={61/128/period}

@@ -1,143 +1,276 @@
-Loop gain of the MDAC1 amplifier in amplify and of its common-mode loop
+Loop gain of MDAC1 while amplifying and of its common-mode loop then
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/tgate.spice
-.include ../build/xschem/ota_sh.spice
-.include ../build/xschem/ota_mdac.spice
+.include ../build/xschem/ota_m1.spice
 .include ../build/xschem/cmfb.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/dacsel.spice
 .param vdd=1.2
-* rshunt (1 TOhm on every node) lets the operating point converge at slow
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt (1 GOhm on every node) lets the operating point converge at slow (1 TOhm did not); at the
+* crossovers every node is far below it
+.options method=gear reltol=1e-4 rshunt=1e9
 
 * Each loop is cut with Middlebrook's double injection (a series voltage source and a shunt current source,
 * one AC run each), so the loading on both sides of the cut is kept. The differential cut is at the amplifier
 * gates, the common-mode cut at its cmfb pin. The switches are held in one phase, so the switched-capacitor
 * CMFB acts as a continuous capacitive divider. Nodes that only caps reach get their operating point through
-* 1 GH inductors (open at the analysed frequencies): the summing nodes from their bias, the cmfb node from a
-* source that gives the charge balance of the switched-capacitor CMFB, vbias + (output CM - VCM).
+* 1 GH inductors (open at the analysed frequencies): the summing nodes from the outputs, as
+* sampling left them (which also closes the amplifier's DC loop), and the cmfb node from a source that gives
+* the charge balance of the switched-capacitor CMFB, vbias + (output CM - VCM).
+* mdac1_cut is spice/mdac1.spice with its amplifier's gates and cmfb pin brought out to the cut; nothing
+* else differs, so every switch, capacitor and wire load of the block is in the loop. Keep it in step.
+
+.subckt mdac1_cut inp inn outp outn ps psb pse pseb pa pab pae paeb strobe init initb vrefp vrefn vcm vcmi t55 t65
++ vbn vbp pd s1 s0 vdd vss xp xn cmfb cutxp cutxn cutcm
+
+* sampling caps, top plates on the summing nodes
+Xcsp1 xp bsp cap_cmim w=8.1u l=8.1u
+Xcsp2 xp bsp cap_cmim w=8.1u l=8.1u
+Xcsp3 xp bsp cap_cmim w=8.1u l=8.1u
+Xcsp4 xp bsp cap_cmim w=8.1u l=8.1u
+Xcfp1 xp bfp cap_cmim w=8.1u l=8.1u
+Xcfp2 xp bfp cap_cmim w=8.1u l=8.1u
+Xcfp3 xp bfp cap_cmim w=8.1u l=8.1u
+Xcfp4 xp bfp cap_cmim w=8.1u l=8.1u
+Xcsn1 xn bsn cap_cmim w=8.1u l=8.1u
+Xcsn2 xn bsn cap_cmim w=8.1u l=8.1u
+Xcsn3 xn bsn cap_cmim w=8.1u l=8.1u
+Xcsn4 xn bsn cap_cmim w=8.1u l=8.1u
+Xcfn1 xn bfn cap_cmim w=8.1u l=8.1u
+Xcfn2 xn bfn cap_cmim w=8.1u l=8.1u
+Xcfn3 xn bfn cap_cmim w=8.1u l=8.1u
+Xcfn4 xn bfn cap_cmim w=8.1u l=8.1u
+
+* input sampling, late edge
+Xsip inp bsp ps psb vdd vss tgate
+Xfip inp bfp ps psb vdd vss tgate
+Xsin inn bsn ps psb vdd vss tgate
+Xfin inn bfn ps psb vdd vss tgate
+
+* unity feedback while sampling, early edge
+* Ten units a side: the switch and the 1.2 pF behind it make a pole inside the sampling loop, ~450 MHz at slow.
+Xsfp1 outp xp pse pseb vdd vss tgate
+Xsfp2 outp xp pse pseb vdd vss tgate
+Xsfp3 outp xp pse pseb vdd vss tgate
+Xsfp4 outp xp pse pseb vdd vss tgate
+Xsfp5 outp xp pse pseb vdd vss tgate
+Xsfp6 outp xp pse pseb vdd vss tgate
+Xsfp7 outp xp pse pseb vdd vss tgate
+Xsfp8 outp xp pse pseb vdd vss tgate
+Xsfp9 outp xp pse pseb vdd vss tgate
+Xsfp10 outp xp pse pseb vdd vss tgate
+Xsfn1 outn xn pse pseb vdd vss tgate
+Xsfn2 outn xn pse pseb vdd vss tgate
+Xsfn3 outn xn pse pseb vdd vss tgate
+Xsfn4 outn xn pse pseb vdd vss tgate
+Xsfn5 outn xn pse pseb vdd vss tgate
+Xsfn6 outn xn pse pseb vdd vss tgate
+Xsfn7 outn xn pse pseb vdd vss tgate
+Xsfn8 outn xn pse pseb vdd vss tgate
+Xsfn9 outn xn pse pseb vdd vss tgate
+Xsfn10 outn xn pse pseb vdd vss tgate
+* Dummies, closed as the summing-node switch opens, take back part of the channel charge that it leaves on
+* the summing nodes. That charge follows the node voltage, so it carries a copy of the stored offset: with no
+* dummies 39 % of the amplifier's offset reached the stage's input. Five units cancel it fully, but their
+* channels on the summing nodes slowed amplify settling at 38 ns from 0.17 % to 0.37 %; three leave ~16 %.
+Xqp1 xp xp pseb pse vdd vss tgate
+Xqp2 xp xp pseb pse vdd vss tgate
+Xqp3 xp xp pseb pse vdd vss tgate
+Xqn1 xn xn pseb pse vdd vss tgate
+Xqn2 xn xn pseb pse vdd vss tgate
+Xqn3 xn xn pseb pse vdd vss tgate
+
+* flip-around feedback, three units for the amplify loop
+Xfbp1 bfp outp pa pab vdd vss tgate
+Xfbp2 bfp outp pa pab vdd vss tgate
+Xfbp3 bfp outp pa pab vdd vss tgate
+Xfbn1 bfn outn pa pab vdd vss tgate
+Xfbn2 bfn outn pa pab vdd vss tgate
+Xfbn3 bfn outn pa pab vdd vss tgate
+
+* DAC: up connects p to VREFP and n to VREFN; two units a level
+Xdup1 bsp vrefp up upb vdd vss tgate
+Xdup2 bsp vrefp up upb vdd vss tgate
+Xdmp1 bsp vcm mid midb vdd vss tgate
+Xdmp2 bsp vcm mid midb vdd vss tgate
+Xddp1 bsp vrefn dn dnb vdd vss tgate
+Xddp2 bsp vrefn dn dnb vdd vss tgate
+Xdun1 bsn vrefn up upb vdd vss tgate
+Xdun2 bsn vrefn up upb vdd vss tgate
+Xdmn1 bsn vcm mid midb vdd vss tgate
+Xdmn2 bsn vcm mid midb vdd vss tgate
+Xddn1 bsn vrefp dn dnb vdd vss tgate
+Xddn2 bsn vrefp dn dnb vdd vss tgate
+Xsel pa s1 s0 up upb mid midb dn dnb vdd vss dacsel
+
+* init: outputs and summing nodes to VCM
+* Never VCMI: the NMOS pair would sit below threshold and the unity loop would keep the all-zero state.
+Xiop outp vcm init initb vdd vss tgate
+Xion outn vcm init initb vdd vss tgate
+Xixp xp vcm init initb vdd vss tgate
+Xixn xn vcm init initb vdd vss tgate
+
+* amplifier and its common-mode loop
+* held off through init as well as PD, so it does not load the VCM tap that init ties it to
+Xota cutxn cutxp outp outn cutcm vbn vbp init init vdd vss ota_m1
+* The CM loop acts on the NMOS sinks, so its bias reference is vbn. Its capacitors refresh on the early
+* phases, so a disturbance at the strobe, inside the extended phases, is not stored.
+Xcm outp outn vcm vbn cmfb pae pse paeb pseb init vdd vss cmfb
+
+* sub-ADC: thresholds at +0.1 V and -0.1 V differential
+* Every comparator gate is fed through 20 kOhm, so at the strobe each gate draws its channel charge from
+* its own capacitance. Without it the strobe kicked the shared taps by 200 mV while the stage input's CM
+* fell, and the comparators read a 200 mV input as below +0.1 V.
+Xcup gup gun rup run strobe s1 s1b vdd vss strongarm
+Xrgup inp gup vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrgun inn gun vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrrup t65 rup vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrrun t55 run vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xclo glp gln rlp rln strobe s0 s0b vdd vss strongarm
+Xrglp inp glp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrgln inn gln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrrlp t55 rlp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+Xrrln t65 rln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+
+* estimated wire loads
+Xwxp xp vss cparasitic c=6f
+Xwxn xn vss cparasitic c=6f
+Xwbsp bsp vss cparasitic c=8f
+Xwbsn bsn vss cparasitic c=8f
+Xwbfp bfp vss cparasitic c=6f
+Xwbfn bfn vss cparasitic c=6f
+Xwop outp vss cparasitic c=12f
+Xwon outn vss cparasitic c=12f
+Xwcm cmfb vss cparasitic c=3f
+Xwup up vss cparasitic c=3f
+Xwupb upb vss cparasitic c=3f
+Xwmid mid vss cparasitic c=3f
+Xwmidb midb vss cparasitic c=3f
+Xwdn dn vss cparasitic c=3f
+Xwdnb dnb vss cparasitic c=3f
+Xwgup gup vss cparasitic c=2f
+Xwgun gun vss cparasitic c=2f
+Xwrup rup vss cparasitic c=2f
+Xwrun run vss cparasitic c=2f
+Xwglp glp vss cparasitic c=2f
+Xwgln gln vss cparasitic c=2f
+Xwrlp rlp vss cparasitic c=2f
+Xwrln rln vss cparasitic c=2f
+Xws1 s1 vss cparasitic c=2f
+Xws1b s1b vss cparasitic c=2f
+Xws0 s0 vss cparasitic c=2f
+Xws0b s0b vss cparasitic c=2f
+Xwinp inp vss cparasitic c=6f
+Xwinn inn vss cparasitic c=6f
+* phase lines across the block's switches, beside the clock generator's own estimate
+Xwps ps vss cparasitic c=5f
+Xwpsb psb vss cparasitic c=5f
+Xwpse pse vss cparasitic c=5f
+Xwpseb pseb vss cparasitic c=5f
+Xwpa pa vss cparasitic c=5f
+Xwpab pab vss cparasitic c=5f
+Xwpae pae vss cparasitic c=3f
+Xwpaeb paeb vss cparasitic c=3f
+Xwstb strobe vss cparasitic c=3f
+Xwini init vss cparasitic c=3f
+Xwinib initb vss cparasitic c=3f
+.ends mdac1_cut
 
 vdd vdd 0 {vdd}
 ibn vdd vbn 5u
 xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1
 ibp vbp 0 5u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* copies that only the operating-point sources read
-ibpr vbpr 0 5u
-xbpr vbpr vbpr vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* copy that only the operating-point sources read
+ibnr vdd vbnr 5u
+xbnr vbnr vbnr 0 0 sg13_lv_nmos w=1u l=1u ng=1
 vcm vcm 0 0.6
 vcmi vcmi 0 0.3
 vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
+vt55 t55 0 0.55
+vt65 t65 0 0.65
+* the S/H's held output, 200 Ohm a side
 vsrc src 0 0.6
+rsp src inp 200
+rsn src inn 200
 
-* MDAC1 amplifying: Cf on the output, Cs on the middle DAC level, MDAC2 sampling as load
-vt3p b3p a3p dc 0 ac 0
-vt3n b3n a3n dc 0 ac 0 180
-it3p 0 b3p dc 0 ac 0
-it3n 0 b3n dc 0 ac 0 180
-vc3 cb3 ca3 dc 0 ac 0
-ic3 0 cb3 dc 0 ac 0
-xota3 b3n b3p o3p o3n cb3 vbn vbp 0 0 vdd 0 ota_mdac
-xcm3 o3p o3n vcm vbp ca3 vdd 0 0 vdd 0 vdd 0 cmfb
-ecm3 dc3 0 vol='v(vbpr) + (v(o3p) + v(o3n))/2 - 0.6'
-ldc3 dc3 ca3 1e9
-ldt3p a3p vcmi 1e9
-xcf3p1 a3p f3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3p2 a3p f3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3p3 a3p f3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3p4 a3p f3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3p1 a3p s3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3p2 a3p s3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3p3 a3p s3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3p4 a3p s3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xsf3p1 f3p o3p vdd 0 vdd 0 tgate
-xsf3p2 f3p o3p vdd 0 vdd 0 tgate
-xsf3p3 f3p o3p vdd 0 vdd 0 tgate
-xsd3p1 s3p vcm vdd 0 vdd 0 tgate
-xsd3p2 s3p vcm vdd 0 vdd 0 tgate
-xsd3p3 s3p vcm vdd 0 vdd 0 tgate
-xsdp3p1 s3p vrefp 0 vdd vdd 0 tgate
-xsdp3p2 s3p vrefp 0 vdd vdd 0 tgate
-xsdp3p3 s3p vrefp 0 vdd vdd 0 tgate
-xsdn3p1 s3p vrefn 0 vdd vdd 0 tgate
-xsdn3p2 s3p vrefn 0 vdd vdd 0 tgate
-xsdn3p3 s3p vrefn 0 vdd vdd 0 tgate
-xsis3p1 s3p vcm 0 vdd vdd 0 tgate
-xsis3p2 s3p vcm 0 vdd vdd 0 tgate
-xsis3p3 s3p vcm 0 vdd vdd 0 tgate
-xsif3p1 f3p vcm 0 vdd vdd 0 tgate
-xsif3p2 f3p vcm 0 vdd vdd 0 tgate
-xsif3p3 f3p vcm 0 vdd vdd 0 tgate
-xst3p1 a3p vcmi 0 vdd vdd 0 tgate
-xst3p2 a3p vcmi 0 vdd vdd 0 tgate
-xsn3p1 o3p l3p vdd 0 vdd 0 tgate
-xsn3p2 o3p l3p vdd 0 vdd 0 tgate
-xsn3p3 o3p l3p vdd 0 vdd 0 tgate
-xcn3p1 t3p l3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3p2 t3p l3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3p3 t3p l3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3p4 t3p l3p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xstn3p1 t3p vcmi vdd 0 vdd 0 tgate
-xstn3p2 t3p vcmi vdd 0 vdd 0 tgate
-xcc3p o3p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
-ldt3n a3n vcmi 1e9
-xcf3n1 a3n f3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3n2 a3n f3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3n3 a3n f3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcf3n4 a3n f3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3n1 a3n s3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3n2 a3n s3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3n3 a3n s3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcs3n4 a3n s3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xsf3n1 f3n o3n vdd 0 vdd 0 tgate
-xsf3n2 f3n o3n vdd 0 vdd 0 tgate
-xsf3n3 f3n o3n vdd 0 vdd 0 tgate
-xsd3n1 s3n vcm vdd 0 vdd 0 tgate
-xsd3n2 s3n vcm vdd 0 vdd 0 tgate
-xsd3n3 s3n vcm vdd 0 vdd 0 tgate
-xsdp3n1 s3n vrefp 0 vdd vdd 0 tgate
-xsdp3n2 s3n vrefp 0 vdd vdd 0 tgate
-xsdp3n3 s3n vrefp 0 vdd vdd 0 tgate
-xsdn3n1 s3n vrefn 0 vdd vdd 0 tgate
-xsdn3n2 s3n vrefn 0 vdd vdd 0 tgate
-xsdn3n3 s3n vrefn 0 vdd vdd 0 tgate
-xsis3n1 s3n vcm 0 vdd vdd 0 tgate
-xsis3n2 s3n vcm 0 vdd vdd 0 tgate
-xsis3n3 s3n vcm 0 vdd vdd 0 tgate
-xsif3n1 f3n vcm 0 vdd vdd 0 tgate
-xsif3n2 f3n vcm 0 vdd vdd 0 tgate
-xsif3n3 f3n vcm 0 vdd vdd 0 tgate
-xst3n1 a3n vcmi 0 vdd vdd 0 tgate
-xst3n2 a3n vcmi 0 vdd vdd 0 tgate
-xsn3n1 o3n l3n vdd 0 vdd 0 tgate
-xsn3n2 o3n l3n vdd 0 vdd 0 tgate
-xsn3n3 o3n l3n vdd 0 vdd 0 tgate
-xcn3n1 t3n l3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3n2 t3n l3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3n3 t3n l3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcn3n4 t3n l3n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xstn3n1 t3n vcmi vdd 0 vdd 0 tgate
-xstn3n2 t3n vcmi vdd 0 vdd 0 tgate
-xcc3n o3n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
+* the amplifier's nodes start near their working point
+.nodeset v(oap)=0.6 v(oan)=0.6 v(aap)=0.6 v(aan)=0.6 v(abp)=0.6 v(abn)=0.6 v(caa)=0.42 v(cab)=0.42
++ v(xa.xota.o1p)={vdd-0.45} v(xa.xota.o1n)={vdd-0.45} v(xa.xota.cm1)={vdd-0.45} v(xa.xota.tail)=0.25
++ v(xa.xota.d1p)=0.42 v(xa.xota.d1n)=0.42 v(xa.xota.vcas1)=0.79 v(xa.xota.s2p)=0.15 v(xa.xota.s2n)=0.15
++ v(xa.xota.pdb)={vdd}
+* the comparators are strobed, so the DAC takes one level: which one does not matter to the loop, as each
+* is a source behind two switch units
+.nodeset v(as1)=0 v(as0)={vdd} v(xa.s1b)={vdd} v(xa.s0b)=0
+
+* MDAC1 amplifying: Cf on the output, Cs on the middle DAC level; MDAC2 samples the residue
+vtap abp aap dc 0 ac 0
+vtan abn aan dc 0 ac 0 180
+itap 0 abp dc 0 ac 0
+itan 0 abn dc 0 ac 0 180
+vca cab caa dc 0 ac 0
+ica 0 cab dc 0 ac 0
+xa inp inn oap oan 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd vrefp vrefn vcm vcmi t55 t65 vbn vbp 0 as1 as0 vdd 0
++ aap aan caa abp abn cab mdac1_cut
+ecma dca 0 vol='v(vbnr) + (v(oap) + v(oan))/2 - 0.6'
+ldca dca caa 1e9
+ldxap aap oap 1e9
+ldxan aan oan 1e9
+xlapls oap laps vdd 0 vdd 0 tgate
+xlaplf oap lapf vdd 0 vdd 0 tgate
+xlaplt lapt vcmi vdd 0 vdd 0 tgate
+xlaplg lapt vcmi 0 vdd vdd 0 tgate
+xlaplrs laps vcm 0 vdd vdd 0 tgate
+xlaplrf lapf vcm 0 vdd vdd 0 tgate
+xlapcs1 lapt laps cap_cmim w=8.1u l=8.1u
+xlapcs2 lapt laps cap_cmim w=8.1u l=8.1u
+xlapcf1 lapt lapf cap_cmim w=8.1u l=8.1u
+xlapcf2 lapt lapf cap_cmim w=8.1u l=8.1u
+xlapw oap 0 cparasitic c=10f
+xlanls oan lans vdd 0 vdd 0 tgate
+xlanlf oan lanf vdd 0 vdd 0 tgate
+xlanlt lant vcmi vdd 0 vdd 0 tgate
+xlanlg lant vcmi 0 vdd vdd 0 tgate
+xlanlrs lans vcm 0 vdd vdd 0 tgate
+xlanlrf lanf vcm 0 vdd vdd 0 tgate
+xlancs1 lant lans cap_cmim w=8.1u l=8.1u
+xlancs2 lant lans cap_cmim w=8.1u l=8.1u
+xlancf1 lant lanf cap_cmim w=8.1u l=8.1u
+xlancf2 lant lanf cap_cmim w=8.1u l=8.1u
+xlanw oan 0 cparasitic c=10f
+xlacu lagup lagun larup larun 0 lau laub vdd 0 strongarm
+xlargup oap lagup 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlargun oan lagun 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlarrup t65 larup 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlarrun t55 larun 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlacl laglp lagln larlp larln 0 lal lalb vdd 0 strongarm
+xlarglp oap laglp 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlargln oan lagln 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlarrlp t55 larlp 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
+xlarrln t65 larln 0 rppd w=0.5e-6 l=38e-6 m=1 b=0
 
 .control
 save all
 let pm_min = 1000
 let cm_min = 1000
-* mdac1: differential loop
-alter @vt3p[acmag] = 0.5
-alter @vt3n[acmag] = 0.5
+op
+echo "op_out_cm_v = $&v(oap)"
+* mdac1_amp: differential loop
+alter @vtap[acmag] = 0.5
+alter @vtan[acmag] = 0.5
 ac dec 20 1k 3g
-let tv = -(v(a3p) - v(a3n))/(v(b3p) - v(b3n))
-alter @vt3p[acmag] = 0
-alter @vt3n[acmag] = 0
-alter @it3p[acmag] = 0.5
-alter @it3n[acmag] = 0.5
+let tv = -(v(aap) - v(aan))/(v(abp) - v(abn))
+alter @vtap[acmag] = 0
+alter @vtan[acmag] = 0
+alter @itap[acmag] = 0.5
+alter @itan[acmag] = 0.5
 ac dec 20 1k 3g
-alter @it3p[acmag] = 0
-alter @it3n[acmag] = 0
-let ia = i(vt3p) - i(vt3n)
+alter @itap[acmag] = 0
+alter @itan[acmag] = 0
+let ia = i(vtap) - i(vtan)
 let ti = ia/(1 - ia)
 let tvx = ac1.tv
 let t = (tvx*ti - 1)/(tvx + ti + 2)
@@ -157,21 +290,21 @@ if pm < -180
   let pm = pm + 360
 end
 let ugf_mhz = ugf_hz/1e6
-echo "a0_db_mdac1 = $&a0_db"
-echo "ugf_mhz_mdac1 = $&ugf_mhz"
-echo "pm_deg_mdac1 = $&pm"
+echo "a0_db_mdac1_amp = $&a0_db"
+echo "ugf_mhz_mdac1_amp = $&ugf_mhz"
+echo "pm_deg_mdac1_amp = $&pm"
 if pm < pm_min
   let pm_min = pm
 end
-* mdac1: common-mode loop
-alter @vc3[acmag] = 1
+* mdac1_amp: common-mode loop
+alter @vca[acmag] = 1
 ac dec 20 1k 3g
-let tv = -v(ca3)/v(cb3)
-alter @vc3[acmag] = 0
-alter @ic3[acmag] = 1
+let tv = -v(caa)/v(cab)
+alter @vca[acmag] = 0
+alter @ica[acmag] = 1
 ac dec 20 1k 3g
-alter @ic3[acmag] = 0
-let ia = i(vc3)
+alter @ica[acmag] = 0
+let ia = i(vca)
 let ti = ia/(1 - ia)
 let tvx = ac3.tv
 let t = (tvx*ti - 1)/(tvx + ti + 2)
@@ -191,9 +324,9 @@ if pm < -180
   let pm = pm + 360
 end
 let ugf_mhz = ugf_hz/1e6
-echo "cm_a0_db_mdac1 = $&a0_db"
-echo "cm_ugf_mhz_mdac1 = $&ugf_mhz"
-echo "cm_pm_deg_mdac1 = $&pm"
+echo "cm_a0_db_mdac1_amp = $&a0_db"
+echo "cm_ugf_mhz_mdac1_amp = $&ugf_mhz"
+echo "cm_pm_deg_mdac1_amp = $&pm"
 if pm < cm_min
   let cm_min = pm
 end

@@ -1,7 +1,4 @@
 Loop gain of the S/H amplifier in p2 (hold) and of its common-mode loop
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/tgate.spice
 .include ../build/xschem/ota_sh.spice
 .include ../build/xschem/ota_mdac.spice
@@ -31,7 +28,8 @@ vrefp vrefp 0 0.8
 vrefn vrefn 0 0.4
 vsrc src 0 0.6
 
-* S/H in p2: Cs flipped onto the outputs, MDAC1 sampling on them
+* S/H in p2: Cs flipped onto the outputs, MDAC1 sampling on them (its Cs and Cf, 8 units a side, with their
+* top plates on MDAC1's own outputs, which sit near VCM while it stores its offset)
 vt2p b2p a2p dc 0 ac 0
 vt2n b2n a2n dc 0 ac 0 180
 it2p 0 b2p dc 0 ac 0
@@ -68,10 +66,14 @@ xsy2p1 o2p vcm 0 vdd vdd 0 tgate
 xsl2p1 o2p l2p vdd 0 vdd 0 tgate
 xsl2p2 o2p l2p vdd 0 vdd 0 tgate
 xsr2p1 l2p vcm 0 vdd vdd 0 tgate
-xcl2p1 vcmi l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2p2 vcmi l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2p3 vcmi l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2p4 vcmi l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p1 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p2 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p3 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p4 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p5 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p6 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p7 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2p8 vcm l2p cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xcc2p o2p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 ldt2n a2n vcm 1e9
 rs2n src in2n 1k
@@ -99,10 +101,14 @@ xsy2n1 o2n vcm 0 vdd vdd 0 tgate
 xsl2n1 o2n l2n vdd 0 vdd 0 tgate
 xsl2n2 o2n l2n vdd 0 vdd 0 tgate
 xsr2n1 l2n vcm 0 vdd vdd 0 tgate
-xcl2n1 vcmi l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2n2 vcmi l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2n3 vcmi l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcl2n4 vcmi l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n1 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n2 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n3 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n4 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n5 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n6 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n7 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcl2n8 vcm l2n cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xcc2n o2n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 .control

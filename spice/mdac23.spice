@@ -1,8 +1,20 @@
 * mdac23: 1.5-bit flip-around MDAC of stages 2 and 3, gain 2, Cs = Cf = 2 x 100 fF per side
 * Phases: ps samples (bottom plates on the input), pse opens the top-plate switch one inverter earlier,
-* pa amplifies (Cf flipped to the output, Cs to the DAC level). The comparators strobe on `strobe`.
-.subckt mdac23 inp inn outp outn ps psb pse pseb pa pab strobe init initb vrefp vrefn vcm vcmi t55 t65
-+ vbn vbp pd s1 s0 vdd vss
+* pa amplifies (Cf flipped to the output, Cs to the DAC level). pae and pse are the unextended phases: the
+* CMFB capacitors refresh on them, so a disturbance at the comparators' strobe, which comes before pa and ps
+* end, is not stored. The comparators strobe on `strobe`.
+.subckt mdac23 inp inn outp outn ps psb pse pseb pa pab pae paeb strobe init initb vrefp vrefn vcm vcmi
++ t55 t65 vbn vbp pd s1 s0 vdd vss
+Xsc inp inn outp outn xp xn cmfb ps psb pse pseb pa pab pae paeb strobe init initb vrefp vrefn vcm vcmi
++ t55 t65 vbp s1 s0 vdd vss mdac23_sc
+* held off through init as well as PD, so it does not load the VCM tap that init ties it to
+Xota xn xp outp outn cmfb vbn vbp init init vdd vss ota_mdac
+.ends mdac23
+
+* Everything of the stage but its amplifier. It is a subcircuit of its own so that the stability benches
+* can cut the loop at the amplifier's pins and keep the real network around it.
+.subckt mdac23_sc inp inn outp outn xp xn cmfb ps psb pse pseb pa pab pae paeb strobe init initb vrefp vrefn
++ vcm vcmi t55 t65 vbp s1 s0 vdd vss
 
 * sampling caps, top plates on the summing nodes
 Xcsp1 xp bsp cap_cmim w=8.1u l=8.1u
@@ -20,7 +32,7 @@ Xfip inp bfp ps psb vdd vss tgate
 Xsin inn bsn ps psb vdd vss tgate
 Xfin inn bfn ps psb vdd vss tgate
 
-* top plates to VCMI, early edge
+* top plates to VCMI (right for the PMOS pair), early edge
 Xtop xp vcmi pse pseb vdd vss tgate
 Xton xn vcmi pse pseb vdd vss tgate
 
@@ -46,11 +58,8 @@ Xion outn vcm init initb vdd vss tgate
 Xixp xp vcmi init initb vdd vss tgate
 Xixn xn vcmi init initb vdd vss tgate
 
-* amplifier and its common-mode loop
-* held off through init as well as PD, so it does not load the VCM tap that init ties it to
-Xota xn xp outp outn cmfb vbn vbp init init vdd vss ota_mdac
-* the CM loop acts on the PMOS sources, so its bias reference is vbp
-Xcm outp outn vcm vbp cmfb pa ps pab psb init vdd vss cmfb
+* common-mode loop on the unextended phases; it acts on the PMOS sources, so its bias reference is vbp
+Xcm outp outn vcm vbp cmfb pae pse paeb pseb init vdd vss cmfb
 
 * sub-ADC: thresholds at +0.1 V and -0.1 V differential
 * Every comparator gate is fed through 20 kOhm, so at the strobe each gate draws its channel charge from
@@ -76,4 +85,31 @@ Xwbfp bfp vss cparasitic c=6f
 Xwbfn bfn vss cparasitic c=6f
 Xwop outp vss cparasitic c=10f
 Xwon outn vss cparasitic c=10f
-.ends mdac23
+Xwcm cmfb vss cparasitic c=3f
+Xwgup gup vss cparasitic c=2f
+Xwgun gun vss cparasitic c=2f
+Xwglp glp vss cparasitic c=2f
+Xwgln gln vss cparasitic c=2f
+Xwrup rup vss cparasitic c=2f
+Xwrun run vss cparasitic c=2f
+Xwrlp rlp vss cparasitic c=2f
+Xwrln rln vss cparasitic c=2f
+Xwup up vss cparasitic c=3f
+Xwupb upb vss cparasitic c=3f
+Xwmid mid vss cparasitic c=3f
+Xwmidb midb vss cparasitic c=3f
+Xwdn dn vss cparasitic c=3f
+Xwdnb dnb vss cparasitic c=3f
+Xws1 s1 vss cparasitic c=4f
+Xws0 s0 vss cparasitic c=4f
+* phase lines across the stage, ~100 um each
+Xwps ps vss cparasitic c=8f
+Xwpsb psb vss cparasitic c=8f
+Xwpse pse vss cparasitic c=8f
+Xwpseb pseb vss cparasitic c=8f
+Xwpa pa vss cparasitic c=8f
+Xwpab pab vss cparasitic c=8f
+Xwpae pae vss cparasitic c=6f
+Xwpaeb paeb vss cparasitic c=6f
+Xwstb strobe vss cparasitic c=6f
+.ends mdac23_sc

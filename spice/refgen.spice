@@ -2,27 +2,30 @@
 
 * pdb is not used inside
 .subckt refgen vref pd pdb boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vdd vss
-XC vref t40 vrefn pd boost vbn vbp vrefp vrefn vcm vcmi t40 t45 t50 t55 t65 t70 t75 vdd vss refgen_core
+XC vref fa fa vrefn sd pd boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t65 t70 t75 vdd vss refgen_core
 * t60 is the vcm node; a subcircuit cannot short two ports, so a 0.1 kOhm link joins them
 XL t60 vcm vss rppd w=2u l=0.5u m=1 b=0
 .ends
 
-* The amplifier sense inputs (fba, fbb) are ports so that the loop-gain bench breaks exactly this circuit.
-* Refamp A reads fba through a switch that is closed whenever boost is low.
-.subckt refgen_core vref fba fbb pd boost vbn vbp vrefp vrefn vcm vcmi t40 t45 t50 t55 t65 t70 t75 vdd vss
+* Refamp A's input (fai), the output of its sense selector (fao) and refamp B's input (fbb) are ports, so that
+* the loop-gain bench breaks exactly this circuit in either sense mode. Refamp A reads its divider sa through a
+* switch that is closed whenever boost is low, and the capacitive divider sd while boost is high. sd is a port
+* only so that the loop-gain bench can give it a DC level, which in the circuit its charge sets.
+.subckt refgen_core vref fai fao fbb sd pd boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t65 t70 t75 vdd vss
 
-* refamp A: VREFP from the 0.4 V tap; refamp B: VREFN in unity feedback
-XA vref fa vrefp pd boost vbn vbp vdd vss refamp
+* refamp A: VREFP from its own sense divider sa; refamp B: VREFN in unity feedback
+XA vref fai vrefp pd boost vbn vbp vdd vss refamp
 XB vref fbb vrefn pd boost vbn vbp vdd vss refamp
 
 * start-up sense for refamp A
-* While boost is high, A reads sd, a 1:1 capacitive divider of VREFP, instead of the 0.4 V tap. Both caps start
-* discharged from PD, so sd is VREFP/2 at once, while the tap lags behind the loaded ladder and the 4 pF feed-forward.
+* While boost is high, A reads sd, a 1:1 capacitive divider of VREFP, instead of sa. Both caps start
+* discharged from PD, so sd is VREFP/2 at once; sa alone is too soft for the input pair's coupling while
+* VREFP ramps.
 * The top cap is 2 % smaller: coupling from the input pair and the switches holds sd 1 % high with equal caps.
 XSI boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XSN boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XSW1 fba boostb fa vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XSW2 sd boost fa vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XSW1 sa boostb fao vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XSW2 sd boost fao vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XST vrefp sd cap_cmim w=38.6u l=38.6u m=1
 XSB sd vss cap_cmim w=39u l=39u m=1
 XSR sd pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -48,22 +51,29 @@ XR14 t70 t65 vss rppd w=1u l=9.4u m=1 b=0
 XR15 t75 t70 vss rppd w=1u l=9.4u m=1 b=0
 XR16 vrefp t75 vss rppd w=1u l=9.4u m=1 b=0
 
-* capacitive path to the sense tap, 4 pF over 0.5 pF
-* Above ~3 MHz refamp A sees 0.89 of VREFP instead of 0.5, so its crossover is close to refamp B's and the
-* tap loads (up to 0.5 pF each) stay out of its loop. The cost is a slow tail at start-up, which the boost sense avoids.
-XFT vrefp t40 cap_cmim w=51.6u l=51.6u m=1
-XFB t40 vss cap_cmim w=18.3u l=18.3u m=1
-* 0.12 pF more on the tap during boost
-* The tap then sits close to VREFP/2 when boost falls, so the hand-over to the tap neither overshoots nor leaves
-* a long tail. Start-up time depends on this value: 0 pF leaves a 5 mV tail at slow, 0.43 pF overshoots by 3 mV.
-XFS t40 boost fsw vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XFC fsw vss cap_cmim w=9u l=9u m=1
-XFL fsw vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* sense divider of refamp A, 2 x 60 kOhm with 0.2 pF across each resistor
+* Refamp A no longer senses the ladder, so the taps can carry decaps outside its loop. Its 6.7 uA adds to
+* what refamp A sources (~0.7 mV of VREFP); 2 x 150 kOhm halved that but left a tail at the hand-over from
+* sd that doubled the start-up. The caps keep the amplifier's input from adding a pole.
+XDT vrefp sa vss rppd w=0.5e-6 l=112e-6 m=1 b=0
+XDB sa vss vss rppd w=0.5e-6 l=112e-6 m=1 b=0
+XFT vrefp sa cap_cmim w=11.5u l=11.5u m=1
+XFB sa vss cap_cmim w=11.5u l=11.5u m=1
 
 * extra bleed on VREFN, 4 units, 20 uA
 * Both pass devices then carry ~50 uA (A: ladder 20 + bleed 30; B: bleed 30 + 20), the current that the
 * refamp's second stage sets by construction, so neither amplifier needs an offset to hold its rail.
 XBX vrefn vbn vss vss sg13_lv_nmos w=4u l=1u ng=4 m=1
+
+* tap decaps, 1 pF each: the comparators hold their gates while deciding, so only switch charge reaches the taps
+XCT45 t45 vss cap_cmim w=25.8u l=25.8u m=1
+XCT50 t50 vss cap_cmim w=25.8u l=25.8u m=1
+XCT55 t55 vss cap_cmim w=25.8u l=25.8u m=1
+XCT60 vcm vss cap_cmim w=25.8u l=25.8u m=1
+XCT65 t65 vss cap_cmim w=25.8u l=25.8u m=1
+XCT70 t70 vss cap_cmim w=25.8u l=25.8u m=1
+XCT75 t75 vss cap_cmim w=25.8u l=25.8u m=1
+XCTI vcmi vss cap_cmim w=25.8u l=25.8u m=1
 
 * decaps, 4 x 5 pF each
 XCP1 vrefp vss cap_cmim w=57.7u l=57.7u m=1

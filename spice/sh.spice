@@ -5,7 +5,8 @@
 * held off through init as well as PD: with its outputs tied to VCM a running OTA would sink the
 * weak VCM tap to ground and hold it there until init ends
 xota tn tp outp outn cmfb vbn vbp init init vdd vss ota_sh
-xcmfb outp outn vcm vbn cmfb p1 p2 p1b p2b init vdd vss cmfb
+* the CMFB caps refresh on the early phases, which end before any strobe disturbs VCM
+xcmfb outp outn vcm vbn cmfb p1e p2e p1eb p2eb init vdd vss cmfb
 
 * sampling caps, 4 x 100 fF a side
 xcp1 tp bp cap_cmim w=8.1e-6 l=8.1e-6 m=1
@@ -57,4 +58,6 @@ xszp tp vcm init initb vdd vss tgate
 xszn tn vcm init initb vdd vss tgate
 xsop outp vcm init initb vdd vss tgate
 xson outn vcm init initb vdd vss tgate
+
+* no estimated wire loads: the S/H is drawn (layout/sh.py) and its extraction carries them
 .ends

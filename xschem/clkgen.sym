@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 320 60 320 {}
-L 4 -60 -20 -60 320 {}
-L 4 60 -20 60 320 {}
+L 4 -60 340 60 340 {}
+L 4 -60 -20 -60 340 {}
+L 4 60 -20 60 340 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
 L 4 -80 0 -60 0 {}
 T {clk} -55 -6 0 0 0.15 0.15 {}
@@ -59,11 +59,14 @@ T {run} 15 234 0 0 0.15 0.15 {}
 B 5 77.5 257.5 82.5 262.5 {name=pdb dir=out}
 L 4 60 260 80 260 {}
 T {pdb} 15 254 0 0 0.15 0.15 {}
-B 5 77.5 277.5 82.5 282.5 {name=vdd dir=inout}
+B 5 77.5 277.5 82.5 282.5 {name=cko dir=out}
+B 5 77.5 297.5 82.5 302.5 {name=vdd dir=inout}
 L 4 60 280 80 280 {}
-T {vdd} 15 274 0 0 0.15 0.15 {}
-B 5 77.5 297.5 82.5 302.5 {name=vss dir=inout}
+T {cko} 15 274 0 0 0.15 0.15 {}
+B 5 77.5 317.5 82.5 322.5 {name=vss dir=inout}
 L 4 60 300 80 300 {}
-T {vss} 15 294 0 0 0.15 0.15 {}
-T {@symname} -30 325 0 0 0.2 0.2 {}
+T {vdd} 15 294 0 0 0.15 0.15 {}
+L 4 60 320 80 320 {}
+T {vss} 15 314 0 0 0.15 0.15 {}
+T {@symname} -30 345 0 0 0.2 0.2 {}
 T {@name} -30 -35 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clk high evaluates, low resets, no static current. ol falls first when inp+refn > inn+refp.} -300 -260 0 0 0.25 0.25 {}
+T {clk high evaluates, low resets, no static current. Input switches open while clk is high. ol falls first when inp+refn > inn+refp.} -300 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MT l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=clk}
@@ -13,25 +13,25 @@ C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
 T {tail 1.5u: input pair near weak inversion, latch offset referred x0.5} 140 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=M1 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 70 0 0 {name=l5 lab=xl}
-C {devices/lab_pin.sym} 440 100 0 0 {name=l6 lab=inp}
+C {devices/lab_pin.sym} 440 100 0 0 {name=l6 lab=gip}
 C {devices/lab_pin.sym} 480 130 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l8 lab=vss}
 T {pairs 6 um2: 3.2 mV sigma} 400 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=M3 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l9 lab=xl}
-C {devices/lab_pin.sym} 700 100 0 0 {name=l10 lab=refn}
+C {devices/lab_pin.sym} 700 100 0 0 {name=l10 lab=grn}
 C {devices/lab_pin.sym} 740 130 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l12 lab=vss}
 T {matches M1} 660 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=M2 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l13 lab=xr}
-C {devices/lab_pin.sym} 960 100 0 0 {name=l14 lab=inn}
+C {devices/lab_pin.sym} 960 100 0 0 {name=l14 lab=gin}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l16 lab=vss}
 T {matches M1} 920 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=M4 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 70 0 0 {name=l17 lab=xr}
-C {devices/lab_pin.sym} 1220 100 0 0 {name=l18 lab=refp}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l18 lab=grp}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l20 lab=vss}
 T {matches M3} 1180 145 0 0 0.2 0.2 {}
@@ -121,6 +121,71 @@ C {devices/lab_pin.sym} 1260 590 0 0 {name=l81 lab=sn}
 C {devices/lab_pin.sym} 1220 620 0 0 {name=l82 lab=or}
 C {devices/lab_pin.sym} 1260 650 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1260 620 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MCI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 590 0 0 {name=l85 lab=clkb}
+C {devices/lab_pin.sym} 1480 620 0 0 {name=l86 lab=clk}
+C {devices/lab_pin.sym} 1520 650 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1520 620 0 0 {name=l88 lab=vss}
+T {switch drive} 1440 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 620 0 0 {name=MCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 590 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1740 620 0 0 {name=l90 lab=clk}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l91 lab=clkb}
+C {devices/lab_pin.sym} 1780 620 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 620 0 0 {name=MSinpn l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2040 590 0 0 {name=l93 lab=inp}
+C {devices/lab_pin.sym} 2000 620 0 0 {name=l94 lab=clkb}
+C {devices/lab_pin.sym} 2040 650 0 0 {name=l95 lab=gip}
+C {devices/lab_pin.sym} 2040 620 0 0 {name=l96 lab=vss}
+T {gate held while deciding: the gate charge comes back at reset, so the feed never carries it; L 0.5u to conduct mid-rail at slow} 1960 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 880 0 0 {name=MSinpp l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l97 lab=inp}
+C {devices/lab_pin.sym} 180 880 0 0 {name=l98 lab=clk}
+C {devices/lab_pin.sym} 220 910 0 0 {name=l99 lab=gip}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 880 0 0 {name=MSinnn l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 850 0 0 {name=l101 lab=inn}
+C {devices/lab_pin.sym} 440 880 0 0 {name=l102 lab=clkb}
+C {devices/lab_pin.sym} 480 910 0 0 {name=l103 lab=gin}
+C {devices/lab_pin.sym} 480 880 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 880 0 0 {name=MSinnp l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 850 0 0 {name=l105 lab=inn}
+C {devices/lab_pin.sym} 700 880 0 0 {name=l106 lab=clk}
+C {devices/lab_pin.sym} 740 910 0 0 {name=l107 lab=gin}
+C {devices/lab_pin.sym} 740 880 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 880 0 0 {name=MSrefpn l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 850 0 0 {name=l109 lab=refp}
+C {devices/lab_pin.sym} 960 880 0 0 {name=l110 lab=clkb}
+C {devices/lab_pin.sym} 1000 910 0 0 {name=l111 lab=grp}
+C {devices/lab_pin.sym} 1000 880 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 880 0 0 {name=MSrefpp l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 850 0 0 {name=l113 lab=refp}
+C {devices/lab_pin.sym} 1220 880 0 0 {name=l114 lab=clk}
+C {devices/lab_pin.sym} 1260 910 0 0 {name=l115 lab=grp}
+C {devices/lab_pin.sym} 1260 880 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=MSrefnn l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 850 0 0 {name=l117 lab=refn}
+C {devices/lab_pin.sym} 1480 880 0 0 {name=l118 lab=clkb}
+C {devices/lab_pin.sym} 1520 910 0 0 {name=l119 lab=grn}
+C {devices/lab_pin.sym} 1520 880 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 880 0 0 {name=MSrefnp l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 850 0 0 {name=l121 lab=refn}
+C {devices/lab_pin.sym} 1740 880 0 0 {name=l122 lab=clk}
+C {devices/lab_pin.sym} 1780 910 0 0 {name=l123 lab=grn}
+C {devices/lab_pin.sym} 1780 880 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2020 880 0 0 {name=CHip model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 850 0 0 {name=l125 lab=gip}
+C {devices/lab_pin.sym} 2020 910 0 0 {name=l126 lab=vss}
+T {hold cap ~250 fF, 4 x the pair gate: the gate dips ~0.1 V at the strobe} 1960 925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1140 0 0 {name=CHin model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1110 0 0 {name=l127 lab=gin}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 1140 0 0 {name=CHrp model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 1110 0 0 {name=l129 lab=grp}
+C {devices/lab_pin.sym} 460 1170 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 1140 0 0 {name=CHrn model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1110 0 0 {name=l131 lab=grn}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l132 lab=vss}
 C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -80 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=refp}

@@ -1,0 +1,48 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+L 4 -80 0 -60 0 {}
+T {inp} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
+L 4 -80 20 -60 20 {}
+T {inn} -55 14 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=outp dir=out}
+L 4 60 0 80 0 {}
+T {outp} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
+L 4 60 20 80 20 {}
+T {outn} 55 14 0 1 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=cmfb dir=in}
+L 4 -80 40 -60 40 {}
+T {cmfb} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vbn dir=in}
+L 4 -80 60 -60 60 {}
+T {vbn} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbp dir=in}
+L 4 -80 80 -60 80 {}
+T {vbp} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=init dir=in}
+L 4 -80 100 -60 100 {}
+T {init} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=pd dir=in}
+L 4 -80 120 -60 120 {}
+T {pd} -55 114 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+L 4 60 40 80 40 {}
+T {vdd} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
+L 4 60 60 80 60 {}
+T {vss} 55 54 0 1 0.15 0.15 {}
+T {@symname} -30 120 0 0 0.2 0.2 {}
+T {@name} -30 -40 0 0 0.2 0.2 {}
