@@ -7,6 +7,11 @@ its n twin on the right. Rows, bottom up: CMFB capacitors, CMFB switches (n, p),
 OTA (p, n, n), S/H switches (n, p), sampling capacitor array. Every device row has a channel below it: each
 terminal drops on Metal3 to a Metal4 track of its net; tracks of nets that leave the row end on a Metal5
 line of the spine. Layers: M1/M2 inside devices, M3 drops, M4 tracks, M5 spine and bottom plates, TM1 top plates.
+
+Switches: each switch of the schematic is one device of as few fingers as TALL allows (Magic extracts every
+finger as a transistor), with staggered contacts (see staggered()). The feedback switch and every track or
+spine line near the summing nodes tp and tn are kept off the outputs, which in hold sit across the flipped
+sampling capacitors: 10 fF there cost 2.4 % of gain.
 """
 import os
 import sys
@@ -34,10 +39,11 @@ SIDE = {"x": 1}                  # -1 draws the left half, mirrored
 TWIN = dict(p.split(":") for p in "vinp:vinn outp:outn tp:tn bp:bn o1n:o1p d1p:d1n s2p:s2n zp:zn "
             "cm_tAp:cm_tAn cm_bAp:cm_bAn cm_tBp:cm_tBn cm_bBp:cm_bBn".split())
 TWIN |= {b: a for a, b in TWIN.items()}
-# track order where it matters: the summing nodes apart, each next to its own plate net or to a net common to
-# both halves (tail, vss, vbn), never to the other summing node, an output or a drain of the input pair
+# track order where it matters: the summing nodes apart, each next to its own plate net or to the same quiet
+# nets as its twin (tail, vss), never to the other summing node, an output, a drain of the input pair or vbn,
+# which the CMFB capacitors kick at every phase
 FIRST = ["tp", "bp", "vss", "bn", "tn"]
-FIRST_PAIR = ["vss", "tp", "tail", "tn", "vbn"]
+FIRST_PAIR = ["vss", "tp", "tail", "tn", "vss#tn"]
 LEFT = {"vinp", "outp", "tp", "bp", "o1n", "d1p", "s2p", "zp", "cm_tAp", "cm_bAp", "cm_tBp", "cm_bBp"}
 
 
@@ -84,10 +90,9 @@ def via13(x, y):
 
 # ---- devices: each returns pins (net, x, y), Metal3 points that drop to the channel, and its far edge ----
 def staggered(kind, w, l, ng):
-    """The kit MOS with each strip contacted on one part of the finger only: drain strips at the top, source
-    strips at the bottom, so that no drain metal faces source metal across a gate. Full-height strips made
-    most of a switch's source-to-drain capacitance (0.05 fF per um of width), which across the feedback
-    switch sits in parallel with the flipped sampling capacitor."""
+    """The kit MOS with each strip contacted on part of the finger only, drain strips at the top and source
+    strips at the bottom, so that no drain metal faces source metal across a gate. Full-height strips couple
+    drain to source by 0.05 fF per um of width."""
     name = f"{kind}_w{w}_l{l}_ng{ng}_st"
     if ly.has_cell(name):
         return ly.cell(name)
@@ -127,10 +132,10 @@ def mos(kind, w, l, ng, x, ya, d, g, s, split=False):
     h = w / ng
     pins = []
     if split:
-        bars = ((0, d, ya + h * (1 - STAGGER / 2), 0), (1, s, ya + h * STAGGER / 2, -1))
+        bars = ((0, d, ya + h * (1 - STAGGER / 2)), (1, s, ya + h * STAGGER / 2))
     else:
-        bars = ((0, d, ya - 0.55, 0), (1, s, ya - 1.2, 0))
-    for k, net, yb, end in bars:
+        bars = ((0, d, ya - 0.55), (1, s, ya - 1.2))
+    for k, net, yb in bars:
         mine = strips[k::2]
         for sx in mine:
             if not split:
@@ -138,7 +143,7 @@ def mos(kind, w, l, ng, x, ya, d, g, s, split=False):
             sq("m1", sx, yb, 0.29)
             sq("v1", sx, yb, 0.19)
         # a split device's pins stand clear of the other net's strips: d left of the device, s right of its gate
-        px = mine[end]
+        px = mine[0]
         if split:
             px = mine[0] - 0.75 if k == 0 else strips[-1] + 1.4
         rect("m2", min(px, mine[0]) - 0.2, yb - 0.2, max(px, mine[-1]) + 0.2, yb + 0.2)
@@ -200,7 +205,9 @@ def channel(y0, used, first=FIRST):
     """Track heights for the nets of a row. used: {net: set of sides}. A p net used on its own side only shares
     its height with its n twin, mirrored; any other net gets a track of its own across the row."""
     keys = []
-    for net in sorted(used, key=lambda n: (first.index(n) if n in first else 99, TWIN.get(n, n) if n not in LEFT else n)):
+    # a shield "vss#tn" is a vss track as long as tn's
+    shields = {n: {-1, 1} for n in first if "#" in n and n.split("#")[1] in used}
+    for net in sorted(used | shields, key=lambda n: (first.index(n) if n in first else 99, TWIN.get(n, n) if n not in LEFT else n)):
         own = net in TWIN and used[net] == {-1 if net in LEFT else 1}
         key = (min(net, TWIN[net]), "half") if own else (net, "full")
         if key not in keys:
@@ -261,6 +268,9 @@ def row(y0, items, well=False, gap=1.4, every=8.0, first=FIRST):
         ends[net] = (min(lo, px), max(hi, px))
     for net, (lo, hi) in ends.items():
         tracks_all.append((net, lo, hi, heights[net]))
+    for net in heights:
+        if "#" in net:
+            tracks_all.append((net.split("#")[0], *ends[net.split("#")[1]], heights[net]))
     return ytop + 1.2
 
 
@@ -269,14 +279,15 @@ def caps(y0, lines):
     """lines: capacitor rows, each a list of (size, top net, bottom net) for the left half outward from the
     centre; the right half holds their twins. Tracks run under each row of capacitors."""
     y = y0
-    for line in lines:
+    for i, line in enumerate(lines):
         size = max(u[0] for u in line)
         used = {}
         for side in (-1, 1):
             for u in line:
                 for n in u[1:]:
                     used.setdefault(n if side < 0 else TWIN.get(n, n), set()).add(side)
-        heights, _ = channel(y, used)
+        # the track order flips from line to line, so that tp and tn take each place equally often
+        heights, _ = channel(y, used, FIRST if i % 2 else FIRST[::-1])
         ends = {}
         for side in (-1, 1):
             SIDE["x"] = side
@@ -330,8 +341,9 @@ CM_SW = [("cm_tAp", "vcm", "p1e"), ("cm_bAp", "vbn", "p1e"), ("cm_tAp", "outp", 
          ("cm_tBp", "vcm", "p2e"), ("cm_bBp", "vbn", "p2e"), ("cm_tBp", "outp", "p1e"), ("cm_bBp", "cmfb", "p1e")]
 
 # the spine: centre lines for nets of both halves, then p lines to the left and n lines to the right
+# vss at both ends ("vss#r" a second vss line), so that tp and tn have the same neighbour
 CENTRE = ("vss vdd vcm vbn vbp init initb p1 p1b p2 p2b p1e p1eb p2e p2eb pd cmfb pdb tail vcas1 vcas2 foot2 cm1 "
-          "cm_initb").split()
+          "cm_initb vss#r").split()
 # tp beside quiet nets; outp, o1n and vinp far from it
 PAIRS = "tp bp cm_tAp cm_bAp cm_tBp cm_bBp s2p d1p zp o1n vinp outp".split()
 X0 = (len(CENTRE) / 2 + len(PAIRS)) * SPINE + 1.5
@@ -380,15 +392,16 @@ for k, n in enumerate(PAIRS):
     spine[TWIN[n]] = -spine[n]
 for net, lo, hi, ty in tracks_all:
     if len(rows_of[net]) > 1 or net in PORTS:
-        sx = spine[net]
-        lo, hi = min(lo, sx), max(hi, sx)
-        sq("v4", sx, ty, 0.19)
+        for sx in [spine[n] for n in spine if n.split("#")[0] == net]:
+            lo, hi = min(lo, sx), max(hi, sx)
+            sq("v4", sx, ty, 0.19)
     rect("m4", lo - 0.3, ty - 0.15, hi + 0.3, ty + 0.15)
 for net, sx in spine.items():
+    net = net.split("#")[0]
     ys = rows_of.get(net, [y / 2]) if len(rows_of.get(net, [])) > 1 or net in PORTS else None
     if ys:
         rect("m5", sx - 0.2, min(ys) - 0.4, sx + 0.2, max(ys) + 0.4)
-        if net in PORTS:
+        if net in PORTS and sx == spine[net]:
             top.shapes(L["m5t"]).insert(pya.DText(net, pya.DTrans(pya.DVector(sx, min(ys)))))
 
 # the kit's cells that staggered() copied are left unplaced
