@@ -11,7 +11,7 @@ all: netlists cosim layout
 
 # drawn blocks: one KLayout script each, run by the Python that has the klayout module
 PYTHON_EXE ?= python3
-layout: build/gds/sh.gds
+layout: build/gds/sh.gds build/gds/mdac1.gds
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds

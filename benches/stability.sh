@@ -7,7 +7,9 @@ for deck in "$root"/benches/stab_*.sp; do
     name=$(basename "$deck" .sp)
     {
         echo "* $name at ${SIGNOFF_CORNER}"
-        cat "${SIGNOFF_HEADER}"
+        # Sparse, not KLU, for the AC decks: under KLU the MDAC3 deck's operating point settled with the loop
+        # railed (A0 of -8 dB), while the transients lose nothing by it
+        sed -e '/^\.opt/s/ klu//' "${SIGNOFF_HEADER}"
         echo ".include ${SIGNOFF_NETLIST}"
         # the deck's own model and cell includes are replaced by the header and the netlist above
         sed -e '1d' -e '/^\.lib /d' -e '/^\.include .*build\/xschem\//d' -e "s|\.\./|$root/|g" "$deck" | sed '/^\.end$/d'

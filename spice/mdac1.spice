@@ -115,46 +115,4 @@ Xrgln inn gln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 Xrrlp t55 rlp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 Xrrln t65 rln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 
-* estimated wire loads
-Xwxp xp vss cparasitic c=6f
-Xwxn xn vss cparasitic c=6f
-Xwbsp bsp vss cparasitic c=8f
-Xwbsn bsn vss cparasitic c=8f
-Xwbfp bfp vss cparasitic c=6f
-Xwbfn bfn vss cparasitic c=6f
-Xwop outp vss cparasitic c=12f
-Xwon outn vss cparasitic c=12f
-Xwcm cmfb vss cparasitic c=3f
-Xwup up vss cparasitic c=3f
-Xwupb upb vss cparasitic c=3f
-Xwmid mid vss cparasitic c=3f
-Xwmidb midb vss cparasitic c=3f
-Xwdn dn vss cparasitic c=3f
-Xwdnb dnb vss cparasitic c=3f
-Xwgup gup vss cparasitic c=2f
-Xwgun gun vss cparasitic c=2f
-Xwrup rup vss cparasitic c=2f
-Xwrun run vss cparasitic c=2f
-Xwglp glp vss cparasitic c=2f
-Xwgln gln vss cparasitic c=2f
-Xwrlp rlp vss cparasitic c=2f
-Xwrln rln vss cparasitic c=2f
-Xws1 s1 vss cparasitic c=2f
-Xws1b s1b vss cparasitic c=2f
-Xws0 s0 vss cparasitic c=2f
-Xws0b s0b vss cparasitic c=2f
-Xwinp inp vss cparasitic c=6f
-Xwinn inn vss cparasitic c=6f
-* phase lines across the block's switches, beside the clock generator's own estimate
-Xwps ps vss cparasitic c=5f
-Xwpsb psb vss cparasitic c=5f
-Xwpse pse vss cparasitic c=5f
-Xwpseb pseb vss cparasitic c=5f
-Xwpa pa vss cparasitic c=5f
-Xwpab pab vss cparasitic c=5f
-Xwpae pae vss cparasitic c=3f
-Xwpaeb paeb vss cparasitic c=3f
-Xwstb strobe vss cparasitic c=3f
-Xwini init vss cparasitic c=3f
-Xwinib initb vss cparasitic c=3f
 .ends mdac1

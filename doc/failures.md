@@ -135,6 +135,96 @@ threshold, 0.6 V.
 Icarus run cannot be restarted in the same ngspice session. Both wake-ups now share one transient: from all-zero at
 +0.27 V, then after a 1 us power-down at -0.33 V.
 
+## Second cut: timing, comparators and references
+
+**The timing extension was too short at fast.** A 36 kOhm RC extension of the late phases gave 2.35 ns, a margin
+of only 0.90 ns over the reader's decision at fast. The resistor is now 48 kOhm: 3.06 to 5.53 ns of extension and
+2.06 to 3.80 ns of margin (`clkgen_block.sp`, fast and slow).
+
+**Tap decaps could not hold the taps.** With 2 to 4 pF on each tap the taps still moved 17 to 27 mV at a strobe at
+fast; charge over capacitance asked for about 50 pF, which would also have slowed the wake-up. The comparators now
+disconnect their four input gates on switches while the strobe is high, and hold caps of about four times the
+pair's gate capacitance supply the gate charge. The taps move 3.8 to 6.4 mV (`refgen_block.sp`).
+
+**Floating gates made the comparator slow.** With the gate switches alone the gates followed the tail at the strobe
+and a decision took 3.5 ns at fast. The hold caps fixed it (0.77 to 1.53 ns at 1 mV, `comparator_block.sp`).
+
+**Short gate switches gave 17 mV of hysteresis at slow.** L = 0.13 um devices barely conduct mid-rail at ss,
+1.08 V, so the gates never caught up with the input. L = 0.5 um devices (1.5u/3u) bring it to 1.3 mV.
+
+**The reference sense divider.** A 2 pF compensation cap across each half of refamp A's own divider left a 120 ns
+tail at the hand-over from the start-up sense; 0.2 pF removed it. A 2 x 150 kOhm divider doubled the start-up
+time, so the divider is 2 x 60 kOhm, and the start-up sense stays: without it the input pair's coupling pushed the
+sense node by +118/-32 mV during the ramp.
+
+**Block benches that measured nothing.** The reference start-up `meas cross=last` failed whenever VREFP never
+crossed the upper band, and the clock generator's PD entry was taken on p2 while the clock was in p1. Both decks
+now measure an absolute error and p1. The comparator and flash decks gave the hold caps 10 ns between the input
+step and the strobe where the converter gives a whole phase; they now give 50 ns.
+
+## Second cut: amplifiers
+
+**MDAC2/3 amplifier at 27 deg with long degenerated loads.** Loads of 8u/4u made the second-stage devices (four
+times the load) put about 0.9 pF on the first-stage output. Shorter loads (6u/1.5u, about 6 kOhm of rppd each in the
+source) and a 12 kOhm nulling resistor give 73.8 to 78.5 deg in MDAC2 (`stab_mdac2.sp`).
+
+**Degenerated second stage in triode.** The second-stage device's source sits about 0.13 V up, so the old cascode
+bias left it no Vds. About 40 kOhm in the bias diode's source lifts the cascode bias by the same drop.
+
+**MDAC2/3 output CM drifting in amplify.** With 600 kOhm CM sense resistors the first stage's own CM loop rang at a
+few MHz, and the output CM fell from 0.63 to 0.27 V during amplify (settling 9 %). Back at 150 kOhm it settles to
+0.03 % (`mdac23_settle.sp`, slow), at the cost of about 2.5 dB of gain (57.5 to 60.3 dB).
+
+**Offset storage in MDAC1 left 39 % of the amplifier's offset.** The charge that the summing-node switch leaves
+behind depends on the node voltage, so it carries a copy of the stored offset, and the switch's two devices add
+here rather than cancel (seen with an ideal 3 mV offset). Dummy switches on the summing nodes cancel it: five
+units cancelled it fully but slowed settling from 0.17 to 0.37 %, so there are three, which leave about 16 %
+(stage sigma 0.56 to 0.34 mV at typ, `mdac1_offset.sp`).
+
+**MDAC1 loop decks found no operating point at slow.** Gmin and source stepping and the transient fallback all
+failed or railed. A shunt of 1 GOhm on every node (not 1 TOhm), and the sampling and amplify loops in decks of their
+own, with the summing nodes taking their DC from the outputs through 1 GH, converge.
+
+**An all-zero start that was not all-zero.** The MDAC1 bench's 5 uA bias sources forced vbn to 0.42 V at t = 0; they
+now ramp with the supply.
+
+## Second cut: the drawn S/H
+
+**Gate contacts on 0.13 um poly.** Cnt.g failed 18 times: the contact did not fit on the bar. The poly bar now
+reaches at least 0.15 um past each side of the contact.
+
+**Wide Metal5 beside a top-plate post.** A 28 um capacitor plate next to its top-plate post broke M5.f, and a top
+stub broke TM1.b beside the next plate. The post moved out and the capacitor pitch is the size plus 4 um.
+
+**A bent resistor read long in LVS.** The 290 um rppd drawn as 16 legs of 18.1 um read 307.3 um, because LVS and
+the model count a bend differently (1.18 and 0.73 um). Eight legs of 35.42 um keep both within 0.6 %.
+
+**A one-sided spine.** The first floorplan passed DRC and LVS, but the extracted S/H had a gain of 0.953, 3.1 mV of
+offset, 84 mV of CM error and 3.2 mV of settling error: the cmfb net coupled 26 fF to outp and 3 fF to outn, and
+the summing nodes saw 170 and 191 fF. The halves are now mirrored about the spine.
+
+**2.4 % of gain lost to 9.7 fF.** In sampling the feedback switch shorts each summing node to its output, so a
+capacitance between them holds no charge, and in hold it sits across the flipped Cs: gain = Cs/(Cs + C) = 0.976.
+Most of it was the full-height source and drain metal of the feedback switch facing itself across every gate
+(about 0.05 fF per um of width), the rest adjacent routing tracks. Each finger is now contacted on part of its
+height only, drain at the top and source at the bottom, and the track order keeps the summing nodes away from the
+outputs: 0.77 fF, gain within 0.12 % of the schematic's (`sh_block.sp` on the extracted S/H, three corners).
+
+**An offset from unequal neighbours.** After the track reorder tn ran beside vbn, which the CMFB capacitors kick at
+every phase, while tp ran beside vss: 0.41 mV of offset at typ and 0.86 mV at fast. A vss shield track in the
+input-pair row and a second vss spine line bring it to 0.12 and 0.25 mV.
+
+**A stale PCell variant.** Deleting a kit PCell variant after copying it let KLayout hand out the stale variant
+later, and LVS found 38 of 40 PMOS. Variants are now kept until the end and unplaced top cells removed before
+writing.
+
+**Latch-up rule LU.a with 24 um fingers.** Well taps of 1 x 1 um were too far from the tops of the fingers; they are
+now as tall as the row's tallest finger.
+
+**Each finger a transistor.** Magic extracts every finger as its own device, and the first drawn S/H had 279
+transistors against 126 in the schematic, which slowed every converter bench. The switches are now one or two tall
+fingers each: 141 transistors.
+
 ## Open failures
 
 **Missing codes at typ and fast.** The ramp misses 4 codes at typ and 11 at fast (none at slow); the missing codes
