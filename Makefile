@@ -38,8 +38,9 @@ typ: all
 	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build
 
 # block benches at the three corners, outside CI; each run's printed figures go to build/blocks/BENCH.CORNER.log
-BLOCK_BENCHES := ron leakage bias_block clkgen_block comparator_block flash_block refgen_block sh_block mdac23_settle
-OFFSET_BENCHES := ota_mdac_offset
+BLOCK_BENCHES := ron leakage bias_block clkgen_block comparator_block flash_block refgen_block sh_block mdac23_settle \
+  mdac1_residue
+OFFSET_BENCHES := ota_mdac_offset mdac1_offset
 blocks: all
 	@mkdir -p build/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in typ slow fast; do \
