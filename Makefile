@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/safpipe6.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1'
 
-.PHONY: all netlists cosim layout typ test pytest signoff blocks block-offsets crossings clean
+.PHONY: all netlists cosim layout plots typ test pytest signoff blocks block-offsets crossings clean
 
 all: netlists cosim layout
 
@@ -67,6 +67,10 @@ crossings: all
 	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
 	    || echo "  failed: see build/crossings/$$bench.$$corner.log"; \
 	done; done
+
+# the datasheet's plots from the records of the last whole sign-off run
+plots:
+	python3 -m meas.plots build/signoff/safpipe6 doc/plots
 
 pytest:
 	python3 -m pytest -q tests

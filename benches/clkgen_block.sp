@@ -153,7 +153,7 @@ meas tran tckr when v(cko)=$&vh rise=1 from=490n to=530n
 let cko_after_p1_ns = 1e9 * (tckr - t1r)
 print cko_after_p1_ns
 
-* release at 120 ns: first p1 at the next CLK rise, run one cycle later, init two cycles after release
+* release at 120 ns: first p1 at the next CLK rise, run one cycle later, init falls three cycles after the first p1
 meas tran tp1first when v(p1)=$&vh rise=1 from=120n
 meas tran trun when v(run)=$&vh rise=1 from=120n
 meas tran tinit when v(init)=$&vh fall=1 from=120n

@@ -1,5 +1,5 @@
-* refgen with bias: start-up from all-zero, reference errors, kick recovery, tap moves at the comparator
-* strobes, currents, power-down current
+* refgen with bias: start-up from all-zero of VREFP, VREFN, VCM and VCMI with the init load, reference errors,
+* kick recovery, tap moves at the comparator strobes, currents, power-down current
 .options method=gear reltol=1e-4
 .include ../build/xschem/bias.spice
 .include ../build/xschem/refamp.spice
@@ -17,10 +17,20 @@ rib vddb ibias 10meg
 vref vref 0 0.4
 
 * all-zero start (uic), PD released at t0 = 100 ns, PD again at 2 us
-* boost driven as init: high in PD and for 200 ns after the release
+* boost driven as init: high in PD and for 300 ns after the release, the shortest init (release just before a
+* CLK rise, init ending three cycles later)
 vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 2u 0 2.0005u {vdd})
 vpdb pdb 0 pwl(0 0 100n 0 100.5n {vdd} 2u {vdd} 2.0005u 0)
-vbst boost 0 pwl(0 {vdd} 300n {vdd} 300.5n 0 2u 0 2.0005u {vdd})
+vbst boost 0 pwl(0 {vdd} 400n {vdd} 400.5n 0 2u 0 2.0005u {vdd})
+
+* init load, connected while boost is high: what the S/H, the MDACs and the flash tie to VCM and VCMI during
+* init, measured on those blocks by refgen_initload.sp (equivalent capacitance while VCM ramps): 20 to 22 pF
+* on VCM over the corners; on VCMI the coupling from the VCM side cancels its own ~1 pF, which is kept here
+.model swinit sw vt=0.6 vh=0.05 ron=10 roff=1e12
+sli vcm cli boost 0 swinit
+cli cli 0 22p
+slii vcmi clii boost 0 swinit
+clii clii 0 1p
 
 xb ibias pd vbn vbp vddb vss bias
 xr vref pd pdb boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vddr vss refgen
@@ -78,6 +88,21 @@ if tn1 > tsu
   let tsu = tn1
 end
 let refgen_startup_ns = (tsu-100n)*1e9
+* VCM and VCMI: level when boost (init) ends, and last exit from +-5 mV of the settled value
+meas tran vcmb find v(vcm) at=400n
+meas tran vcmib find v(vcmi) at=400n
+meas tran vpb find v(vrefp) at=400n
+let vcm_err_end_init_mv = (vcmb-vcmf)*1e3
+let vcmi_err_end_init_mv = (vcmib-vcmif)*1e3
+let vrefp_err_end_init_mv = (vpb-vpf)*1e3
+let errc = abs(v(vcm) - vcmf)
+let errci = abs(v(vcmi) - vcmif)
+meas tran tc1 when errc=5m cross=last from=100n to=1.49u
+meas tran tci1 when errci=5m cross=last from=100n to=1.49u
+let vcm_startup_ns = (tc1-100n)*1e9
+let vcmi_startup_ns = (tci1-100n)*1e9
+let vrefp_startup_ns = (tp1-100n)*1e9
+print vrefp_startup_ns vcm_startup_ns vcmi_startup_ns vrefp_err_end_init_mv vcm_err_end_init_mv vcmi_err_end_init_mv
 meas tran vpmax max v(vrefp) from=100n to=1.49u
 meas tran vnmax max v(vrefn) from=100n to=1.49u
 let vrefp_overshoot_mv = (vpmax-vpf)*1e3
@@ -106,6 +131,9 @@ let dlo = d0-2m
 meas tran tk when dref=dlo cross=last from=1.5u to=1.69u
 let kick_recover_ns = (tk-1.5u)*1e9
 meas tran ir avg i(vddr) from=1.3u to=1.49u
+meas tran irb avg i(vddr) from=300n to=390n
+let refgen_boost_ua = -irb*1e6
+print refgen_boost_ua
 meas tran ib avg i(vddb) from=1.3u to=1.49u
 meas tran ipr avg i(vddr) from=2.4u to=2.9u
 meas tran ipb avg i(vddb) from=2.4u to=2.9u

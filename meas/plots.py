@@ -1,4 +1,4 @@
-"""Plots of the newest ramp and sine records under a folder: codes against input, and the spectrum.
+"""Plots of the newest typical-corner ramp and sine records under a folder: codes against input, and the spectrum.
 
 Usage: python3 -m meas.plots SEARCH_FOLDER OUTPUT_FOLDER
 """
@@ -18,10 +18,12 @@ from .wave import read
 
 
 def newest(folder, name):
+    """The newest record of that name at the typical corner (a folder named typ), where a run has corners."""
     found = sorted(Path(folder).rglob(f"{name}.txt"), key=lambda path: path.stat().st_mtime)
+    typical = [path for path in found if "typ" in path.parts]
     if not found:
         raise FileNotFoundError(f"no {name}.txt under {folder}")
-    return found[-1]
+    return (typical or found)[-1]
 
 
 def samples(path):

@@ -65,6 +65,32 @@ XFB sa vss cap_cmim w=11.5u l=11.5u m=1
 * refamp's second stage sets by construction, so neither amplifier needs an offset to hold its rail.
 XBX vrefn vbn vss vss sg13_lv_nmos w=4u l=1u ng=4 m=1
 
+* VCM and VCMI precharge while boost is high and PD low
+* In init every OTA output, summing node and CMFB cap is tied to VCM (20 to 22 pF), which the ladder (~8 kOhm
+* at the VCM tap) charges with a time constant of ~200 ns. Two supply dividers hold VCM at VDD/2 and VCMI at
+* VDD/4 instead and are cut when init ends; the ladder then moves VCM the last 60 mV or less (1.08 and 1.32 V)
+* with only the taps' own load. They draw from VDD, so refamp A sees no load step when they let go.
+XPI pdl pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XNI pdl pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPE1 enb boost vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XPE2 enb pdl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XNE1 enb boost ne vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XNE2 ne pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XPF en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNF en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* VCM: 2.5 kOhm each side, 240 uA, ~1.3 kOhm source; rail switches, so each sees the full supply as drive
+XPM vmt enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+XRMT vmt vcm vss rppd w=2u l=18.8u m=1 b=0
+XRMB vcm vmb vss rppd w=2u l=18.8u m=1 b=0
+XNM vmb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+* VCMI: 7.5 kOhm over 2.5 kOhm, 120 uA, ~1.9 kOhm source
+XPC vct enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XRC1 vct vc1 vss rppd w=2u l=18.8u m=1 b=0
+XRC2 vc1 vc2 vss rppd w=2u l=18.8u m=1 b=0
+XRC3 vc2 vcmi vss rppd w=2u l=18.8u m=1 b=0
+XRCB vcmi vcb vss rppd w=2u l=18.8u m=1 b=0
+XNC vcb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
 * tap decaps, 1 pF each: the comparators hold their gates while deciding, so only switch charge reaches the taps
 XCT45 t45 vss cap_cmim w=25.8u l=25.8u m=1
 XCT50 t50 vss cap_cmim w=25.8u l=25.8u m=1
