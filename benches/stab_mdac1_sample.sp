@@ -1,7 +1,4 @@
 Loop gain of MDAC1 while sampling (unity feedback) and of its common-mode loop then
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/tgate.spice
 .include ../build/xschem/ota_m1.spice
 .include ../build/xschem/cmfb.spice
