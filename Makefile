@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/safpipe6.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1'
 
-.PHONY: all netlists cosim layout plots typ test pytest signoff blocks block-offsets crossings clean
+.PHONY: all netlists cosim layout plots wakeup-stopped typ test pytest signoff blocks block-offsets crossings clean
 
 all: netlists cosim layout
 
@@ -57,6 +57,15 @@ block-offsets: all
 	  signoff sim benches/blocks.toml $$bench --corner $$corner --samples 20 > build/blocks/$$bench.$$corner.log 2>&1 \
 	    || echo "  failed: see build/blocks/$$bench.$$corner.log"; \
 	done; done
+
+# the converter's wake-ups with CLK stopped high, then low, in power-down, at the three corners, outside CI
+wakeup-stopped: all
+	@mkdir -p build/blocks
+	@for corner in typ slow fast; do \
+	  echo "signoff sim benches/blocks.toml wakeup_stopped --corner $$corner"; \
+	  signoff sim benches/blocks.toml wakeup_stopped --corner $$corner > build/blocks/wakeup_stopped.$$corner.log 2>&1 \
+	    || echo "  failed: see build/blocks/wakeup_stopped.$$corner.log"; \
+	done
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold ss_hot ff_hot_low ff_cold_high ss_bcs ff_wcs

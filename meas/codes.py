@@ -16,14 +16,17 @@ def code_at(record, when, vdd):
     return (levels > 0.5 * vdd).astype(int).T @ weights
 
 
-def samples(record, vdd, first, count, latency=3):
+def samples(record, vdd, first, count, latency=3, partial=False):
     """(input, code) for count samples from the falling CLK edge nearest `first` on.
 
     The S/H samples at a falling CLK edge (the end of p1). D for that sample is read `latency` falling
-    edges later, mid-way between the rising edges where D changes.
+    edges later, mid-way between the rising edges where D changes. With partial, a record that ends early
+    gives the samples whose codes it holds, two at least.
     """
     falls = crossings(record["time"], record["clk"], 0.5 * vdd, rising=False)
     start = int(np.searchsorted(falls, first - 1e-9))
+    if partial:
+        count = max(min(count, len(falls) - start - latency), min(count, 2))
     if start + count + latency > len(falls):
         raise RecordError(f"the record holds {len(falls) - start} falling CLK edges after {first:g} s, "
                           f"and {count + latency} are needed")

@@ -35,7 +35,8 @@ def ramp(record, par):
 
 
 def offset_run(record, par):
-    inputs, found = codes.samples(record, par["vdd"], par["first"], int(par["count"]))
+    # the deck stops once the step has been read, so the record may hold fewer than `count` samples
+    inputs, found = codes.samples(record, par["vdd"], par["first"], int(par["count"]), partial=True)
     return {"offset_mv": 1e3 * offset.midscale_transition(inputs, found)}
 
 

@@ -87,6 +87,36 @@ def test_offset_sign_is_kept():
     assert figures("offset", "offset_minus_5mv")["offset_mv"] == pytest.approx(-5.0, abs=0.4)
 
 
+def cut_after_step(case, tmp_path, extra=90e-9):
+    """The record of a case cut as the offset deck cuts its run: 90 ns after D's MSB first rises past 1.5 us."""
+    lines = (CASES / f"{case}.txt").read_text().splitlines()
+    header = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    msb = header.index("d5")
+    rise = next(row[0] for row in rows if row[0] > 1.45e-6 and row[msb] > 0.6)
+    kept = [line for line, row in zip(lines[1:], rows) if row[0] <= rise + extra]
+    (tmp_path / f"{case}.txt").write_text("\n".join([lines[0], *kept]) + "\n")
+    (tmp_path / f"{case}.par").write_text((CASES / f"{case}.par").read_text())
+    return tmp_path / f"{case}.txt", rise
+
+
+def test_offset_of_a_run_stopped_after_the_step_is_unchanged(tmp_path):
+    for case, volts in (("offset_plus_5mv", 5.0), ("offset_minus_5mv", -5.0)):
+        path, _ = cut_after_step(case, tmp_path)
+        done = subprocess.run([sys.executable, "-m", "meas.post", "offset", str(path)], capture_output=True,
+                              text=True, cwd=Path(__file__).parents[1])
+        assert done.returncode == 0, done.stderr
+        found = float(done.stdout.split(" = ")[1])
+        assert found == pytest.approx(figures("offset", case)["offset_mv"], abs=1e-6)
+        assert found == pytest.approx(volts, abs=0.4)
+
+
+def test_offset_of_a_run_stopped_before_the_step_is_read_fails(tmp_path):
+    # cut 40 ns before the rising edge that brings 32: the step's code is never read
+    path, _ = cut_after_step("offset_plus_5mv", tmp_path, extra=-40e-9)
+    assert post.main(["post", "offset", str(path)]) == 1
+
+
 def test_offset_needs_a_transition():
     with pytest.raises(ValueError):
         offset.midscale_transition([0.0, 0.001, 0.002], [31, 31, 31])
