@@ -1,9 +1,121 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-These cases were found by reading the plan and the specification, before the converter existed. Each was checked
-against the design as built; the table gives the case, its severity, what the design does about it and the test or
-run that covers it.
+The plan of safpipe6 was reviewed twice before any circuit existed, and the first transistor cut was reviewed
+against its whole sign-off run. This table keeps every finding with its severity, what the design does about it,
+the test or run that covers it, and its status. A status names the run it rests on; "open" means that no run shows
+the finding closed yet. No whole sign-off run of this revision has completed yet. "Check runs" are ``signoff sim``
+runs of one converter bench at a corner on the circuits of commit 297dfb3, listed in the README; "make blocks"
+and "design runs" are the block-bench runs kept in ``doc/blocks.md``.
+
+Review of the plan
+------------------
+
+Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - References cannot restart in time from all-zero (27.6 pC from class-A amplifiers, 200 to 480 ns).
+     - serious
+     - Reference amplifiers with a pass device and a start-up sense; decaps on VREFP and VREFN; start-up
+       printed by the reference block bench.
+     - ``refgen_block.sp`` (start-up); ``wakeup`` at every corner
+     - closed in the benches: VREFP up to 2 mV in 225 / 316 / 443 ns with the real init load (typ / slow / fast, design runs of ``refgen_block.sp``); wake-up met at every corner, 910 ns worst (``wakeup`` check runs)
+   * - R2
+     - A switched-capacitor CMFB needs 5 to 15 cycles from discharged caps.
+     - serious
+     - Init presets every CMFB cap to VCM - Vbias and ties the amplifier outputs to VCM; the amplifiers are held
+       off during init.
+     - ``wakeup`` prints each amplifier's output CM error over the cycle after init (cm_error_*_mv)
+     - open: codes are within 1 LSB before VALID at every corner, but over the cycle after init the S/H and MDAC1 output CM is 0.19 V (typ) and 0.29 V (fast) high on average, so the first code after init is wrong (``wakeup`` check runs print cm_error_*_mv)
+   * - R3
+     - The S/H amplifier can stay stuck with every node at 0 V.
+     - serious
+     - Init ties the S/H top plates and outputs to VCM and holds the amplifier off until init ends.
+     - ``wakeup`` from all-zero at every corner; ``wakeup_stopped`` (CLK stopped high, then low, before
+       the release)
+     - closed in design runs: both wake-ups of ``wakeup`` and both stopped-clock wake-ups of ``wakeup_stopped`` convert at every corner with final error 0 (circuits of 652f43c); ``wakeup_stopped`` now runs outside CI (``make wakeup-stopped``)
+   * - R4
+     - Refamp A's loop held the tap decaps, and no bench measured it.
+     - serious
+     - Refamp A senses VREFP through a divider of its own, so the taps are outside its loop.
+     - ``stability`` (refamps A, B and A in boost); ``ramp`` prints VREFP - VREFN at the end of amplify
+       phases (vref_spread_mv)
+     - closed: refamps A, B and A in boost 68.6 deg worst (fast, design run of ``stab_ref.sp``); VREFP - VREFN at the end of amplify spreads by 2.06 / 1.75 / 2.71 mV over the ramp (typ / slow / fast, ramp check runs), over the plan's 2 mV at typ and fast, with no missing code
+   * - R5
+     - The wake-up figure was optimistic by a cycle.
+     - serious
+     - The figure is the arrival of the first code after the last bad one, or VALID if later.
+     - ``tests/test_meas.py::test_wakeup_ends_at_the_next_good_code``
+     - closed (pytest)
+   * - R6
+     - MDAC2 had no comparator strobe.
+     - serious
+     - Every stage strobes: MDAC1 and MDAC3 on cmpa, MDAC2 and the flash on cmpb.
+     - ``ramp`` prints the swing of every stage decision over the ramp (swing_s*_*)
+     - closed: every stage decision swings 1.2 V over the ramp (``swing_s*_*``, ramp check runs)
+   * - R7
+     - The offset budget left out the MDAC noise gain.
+     - serious
+     - Superseded by R15.
+     - ``offset``, 20 samples at each corner
+     - see R15
+   * - R8
+     - The power-down budget left out live current and sized leakage too loosely.
+     - serious
+     - Leakage per um measured; amplifiers, comparators and references cut in PD; CLK gated at its input; clock
+       drivers behind PD-gated headers and footers.
+     - ``leakage.sp`` (block bench); ``pd`` at fast
+     - closed: 2.98 uA with CLK running and 2.80 uA with CLK stopped (``pd`` check run, fast)
+   * - R9
+     - CI time did not fit.
+     - serious
+     - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
+       transients; the drawn blocks use few, tall fingers.
+     - CI wall time and each bench's minutes in the README
+     - open: this revision's whole run is estimated at about 100 minutes on 8 cores, over the 90-minute aim; the offset deck now stops once its step has been read (README, simulation time)
+   * - R10
+     - Refamp A could not reach 0.8 V.
+     - lesser
+     - A second stage drives the pass device.
+     - ``refgen_block.sp`` at slow (VREFP error)
+     - closed in the block bench: VREFP error -1.28 mV at slow (design run)
+   * - R11
+     - Transmission gates at slow, cold, 1.08 V.
+     - lesser
+     - Long L only (0.5 um unit, NMOS 4u, PMOS 8u); units in parallel where a lower Ron is needed.
+     - ``ron.sp`` at every corner and the crossings
+     - closed at the three corners: unit 3.60 kOhm at slow (``make blocks``); the crossings, ss, 85 C among them, are not run for this revision
+   * - R12
+     - Flash outer thresholds of a 4-input StrongARM.
+     - lesser
+     - Gates isolated on switches with hold caps; thresholds printed.
+     - ``flash_block.sp`` at every corner, with the converter's own references
+     - closed in the block bench: worst threshold error 2.66 mV (slow, design run of ``flash_block.sp``)
+   * - R13
+     - Settling targets were inconsistent.
+     - lesser
+     - Per-stage targets (0.2 / 0.4 / 1 / 2 % of full scale in ~38 ns at slow), shown by transients.
+     - ``sh_block.sp``, ``mdac1_residue.sp``, ``mdac23_settle.sp`` (block benches, transients)
+     - S/H 0.41 mV at slow and MDAC1 0.16 % at 38 ns (``make blocks``); open for MDAC2/3, whose deck measures before the output CM has settled
+   * - R14
+     - A PD entry with CLK stopped, and clock gaps under VALID.
+     - lesser
+     - PD entry is asynchronous; CLK must run whenever PD is low (a stated constraint of the macro).
+     - ``pd`` with CLK held high before PD rises
+     - closed: 2.80 uA with CLK held high before PD rises (``pd`` check run, fast); CLK running whenever PD is low is stated in the README's port table
+
+Cases from a second reading of the plan
+---------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -17,25 +129,113 @@ run that covers it.
        S/H gives code 31 for both DC inputs and only VALID's rise is reported.
      - serious
      - The wake-up measurement compares the last code with the ideal code of the known DC input and prints
-       final_error_lsb; the project's row wakeup_final fails above 2 LSB (the converter's own offset and gain
-       error stay well inside that).
-     - ``wakeup`` bench at every corner; ``tests/test_meas.py::test_a_converter_that_never_starts_is_caught``
-   * - VALID can rise before the codes are accurate and no row fails, so wrong codes are marked valid after
-       every wake-up at a slow corner.
+       final_error_lsb; the project's row wakeup_final fails above 2 LSB.
+     - ``wakeup`` at every corner; ``tests/test_meas.py::test_a_converter_that_never_starts_is_caught``
+   * - VALID can rise before the codes are accurate and no row fails.
      - serious
-     - The wake-up measurement counts codes shown while VALID is high that lie outside +-1 LSB of the final code
+     - The wake-up measurement counts codes presented under VALID that lie outside +-1 LSB of the final code
        (valid_bad_codes); the project's row wakeup_valid requires zero at every corner.
-     - ``wakeup`` bench; ``tests/test_meas.py::test_wakeup_ends_at_the_next_good_code``
-   * - Reference rails float up in a long power-down through pass-device leakage, and the all-zero wake-up run
-       does not show the slower recovery from 1.3 V.
+     - ``wakeup`` at every corner; ``tests/test_meas.py::test_wakeup_ends_at_the_next_good_code``
+   * - Reference rails float up in a long power-down, and the all-zero wake-up does not show the slower
+       recovery.
      - serious
-     - In power-down VREFP and VREFN are clamped to VSS, so the all-zero start is the real state after a long
-       power-down. The wake-up bench's second wake-up follows a 1 us power-down from normal operation (at
-       -0.33 V), so the recovery from partly charged nodes is measured too.
-     - ``refgen_block.sp`` (rails in PD); ``wakeup`` bench, second wake-up, at every corner
-   * - The VALID counter and the analog macro can see the PD release in different cycles when PD falls near a
-       CLK edge.
+     - In power-down VREFP and VREFN are clamped to VSS. The wake-up bench's second wake-up follows a 1 us
+       power-down from normal operation.
+     - ``refgen_block.sp``; ``wakeup``, second wake-up, at every corner
+   * - The VALID counter and the analog macro can see the PD release in different cycles.
      - moderate
      - The clock generator exports its synchronised release after a second flop (``run``); the correction logic
        counts from it and uses PD only as its asynchronous reset.
-     - ``wakeup`` bench (VALID from ``run``); the netlist of safpipe6 and ``rtl/correct.sv``
+     - ``wakeup`` (VALID from ``run``); the netlist of safpipe6 and ``rtl/correct.sv``
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R15
+     - Offset 3x its budget: the MDAC amplifier's loads had gm_load/gm_pair = 1.18 and its 40 um2 pair set beta
+       to 0.30 and 0.21.
+     - serious
+     - MDAC1 stores its own offset (ota_m1, NMOS input, summing nodes on its outputs while sampling, dummy
+       switches for the residual charge); MDAC2/3 amplifier with degenerated loads (0.22 to 0.26) and an 18 um2
+       pair (beta 0.32 to 0.33). Each block's offset measured alone first (budget in ``doc/blocks.md``).
+     - ``ota_mdac_offset.sp`` and ``mdac1_offset.sp``, 20 samples at each corner; ``offset``, 20 samples at
+       each corner
+     - open: blocks alone meet their budget (``doc/blocks.md``); the converter's offset in the check runs is in the README, where the slow corner drifts by 2 LSB over the ramp
+   * - R16
+     - Comparators decided while their input moved: codes 13, 29, 45 and 53 missing at typ, 11 at fast.
+     - serious
+     - Strobes on the early phases; the late phases, which hold the read stage in amplify, end an RC extension
+       later (3.06 / 3.90 / 5.53 ns at fast / typ / slow); the next phase starts after the late edge plus the
+       non-overlap.
+     - ``clkgen_block.sp`` prints the decision margin at every corner; ``ramp`` at every corner
+     - closed in the block bench: decision margin 2.06 / 2.73 / 3.80 ns (fast / typ / slow, design run of ``clkgen_block.sp``); no missing code at any corner and DNL 0.5 LSB, the ramp's resolution (ramp check runs)
+   * - R17
+     - MDAC1 with offset storage can stick at 0 V when init ties its summing nodes to VCMI.
+     - serious
+     - Init ties MDAC1's summing nodes and outputs to VCM.
+     - ``wakeup`` and ``wakeup_stopped`` at every corner
+     - closed in design runs, as R3
+   * - R18
+     - A VCM dip at the strobe was stored by the CMFBs.
+     - serious
+     - The middle comparator's reference gates are isolated; every comparator holds its gates on switches
+       during the strobe; the CMFB capacitors refresh on the early phases.
+     - ``flash_block.sp`` and ``refgen_block.sp`` (tap movement) at every corner; ``ramp`` DNL
+     - closed in the block benches: taps move 6.4 mV at most at a strobe and the flash thresholds sit within 2.66 mV, with the converter's own references (design runs); ramp DNL 0.5 LSB at every corner (check runs)
+   * - R19
+     - MDAC1's unity loop is heavier than the S/H's.
+     - serious
+     - 10 switch units a side on the summing-node switch and a 1.5 x second stage (ota_m1).
+     - ``stability``, MDAC1 sampling loop, every corner
+     - closed: MDAC1 sampling loop 63.3 / 68.6 / 74.7 deg (fast / typ / slow, ``stability`` runs during design, on the working tree of commit 3c8b146)
+   * - R20
+     - The stability bench missed loops and loads.
+     - serious
+     - Decks for MDAC1 sampling and amplify, MDAC2 and MDAC3 built from the blocks' own netlists, refamp A in
+       boost; the S/H hold deck loaded with MDAC1's 8 units a side.
+     - ``stability`` at every corner
+     - closed: every loop 61.6 deg worst (S/H sampling loop at fast) and every CM loop 54.4 deg worst (slow), ``stability`` runs during design on the working tree of commit 3c8b146; the 65 deg aim is missed by the S/H and MDAC1 sampling loops at fast
+   * - R21
+     - Loads were missing on most nets, on the raw decisions and RUN, and CKO was the S/H's p1 itself.
+     - serious
+     - Wire-load estimates on the clock generator's, the MDACs' and the references' nets; the drawn S/H and
+       MDAC1 carry their extracted capacitance; 6 fF on every raw decision and RUN and 120 fF of clock tree on
+       CKO in the fixture; CKO has its own buffer.
+     - the netlists; the converter benches
+     - open: the StrongARM schematics carry no wire loads yet; every other net has an estimate or its extraction
+   * - R22
+     - The first code under VALID was never checked.
+     - serious
+     - Codes count as presented under VALID from their read instant.
+     - ``tests/test_meas.py::test_a_bad_code_read_after_valid_rises_counts``
+     - closed (pytest)
+   * - R23
+     - A stopped simulation was a lost sample.
+     - serious
+     - A run that stops fails its row; the node and cause of each stop are found and mended.
+     - every sample and corner of the whole run
+     - open: in the offset check runs at slow, samples 1 to 3 give no figure because the codes drift (README); none of the check runs stopped in ngspice, but the 60 offset samples have not all been run
+   * - R24
+     - Documents claimed more than was run.
+     - serious
+     - Each status here names its run; R2, R3, R4 and R6 now rest on figures that the benches print; R13 on
+       transients; the README says that SNDR comes from a noiseless transient and names its run.
+     - this table and the README, read against the whole run's report
+     - closed for this revision's documents: every status here names its run
+   * - R25
+     - The wake-up was tested at one release phase.
+     - serious
+     - The first release of the wakeup bench comes 2 ns after a rising CLK edge (the synchroniser's worst phase),
+       the second 2 ns before one.
+     - ``wakeup`` at every corner
+     - closed: the release 2 ns after an edge wakes in 906 to 910 ns and the one 2 ns before in 810 to 814 ns, final error 0 and no bad code under VALID (``wakeup`` check runs, three corners)

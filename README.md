@@ -13,10 +13,10 @@ power-down within a microsecond, so that an accelerator can switch it off betwee
                 offset-       1.5 b, x2     1.5 b, x2      1.5 b, x2       7 StrongARMs
                 cancelling    2 StrongARMs  2 StrongARMs   2 StrongARMs         |
                                   | s1          | s2            | s3            | f0..f6
- CLK, PD --> [ clkgen ]  p1/p2 phases, early phases, strobes, init, run
+ CLK, PD --> [ clkgen ]  p1/p2 phases, early phases, strobes, init, run, CKO
  IBIAS ----> [ bias ]    vbn, vbp
  VREF -----> [ refgen ]  VREFP 0.8 V, VREFN 0.4 V, VCM 0.6 V, VCMI 0.3 V, taps 0.45 to 0.75 V
-                raw decisions + p1 + run --> [ correct (SystemVerilog) ] --> D[5:0], VALID
+                raw decisions + CKO + run --> [ correct (SystemVerilog) ] --> D[5:0], VALID
 ```
 
 D = 16 d1 + 8 d2 + 4 d3 + f, where dk is the thermometer count of stage k (0 to 2) and f the count of the
@@ -28,9 +28,20 @@ The S/H samples in p1 (CLK high) with its OTA in unity feedback, so the OTA's of
 capacitors (4 x 100 fF a side) together with the input. The feedback switch opens on the early phase p1e, one
 inverter before the input switch, so the charge it injects does not depend on the signal. In p2 the capacitors
 are flipped to the output. Three flip-around 1.5-bit MDACs (gain 2, thresholds at +-0.1 V differential) and a 3-bit
-flash follow; each stage's decision leaves on its own SR latch and is registered by the correction logic half a
-cycle after it is made. The logic adds the overlapping bits, so a stage decision may be wrong by up to +-0.1 V
-without a code error.
+flash follow. MDAC1 stores its own offset the same way: while it samples, its amplifier (NMOS input, like the
+S/H's) is in unity feedback with the summing nodes on its outputs. MDAC2 and MDAC3 use a PMOS-input amplifier with
+degenerated loads and a small pair, so its offset reaches the input divided by 4 and 8 times its feedback factor.
+
+Each comparator strobes on an early phase, when the stage it reads has just been sampled by the next one, and the
+stage it reads stays in amplify for an RC extension of 3 to 5.5 ns more, so that every decision is complete at
+least 2 ns before its input moves. While deciding, a comparator holds its four gates on switches and local caps,
+so the reference taps see only the switches' charge. Each decision leaves on its own SR latch and is registered by
+the correction logic half a cycle after it is made. The logic adds the overlapping bits, so a stage decision may
+be wrong by up to +-0.1 V without a code error.
+
+The S/H and MDAC1 are drawn (`layout/sh.py`, `layout/mdac1.py`): their capacitors are common-centroid arrays with a
+ring of dummies, their amplifier input pairs interdigitated, and every converter bench simulates their extracted
+netlists. The other blocks are simulated from their schematics with estimated wire loads.
 
 | port | direction | what it is |
 |---|---|---|
@@ -40,7 +51,7 @@ without a code error.
 | CLK | in | 10 MHz, 50 % duty; must run whenever PD is low |
 | PD | in | power-down, active high; entry is asynchronous, release is synchronised to CLK |
 | s1_1 .. s3_0, f0 .. f6 | out | raw stage and flash decisions (to the correction logic) |
-| CKO | out | the p1 phase, the logic's clock |
+| CKO | out | the logic's clock, buffered from the p1 phase |
 | RUN | out | PD release after two flops on CLK; the logic counts VALID from it |
 | D[5:0], VALID | out (logic) | output code and its valid flag |
 
@@ -51,66 +62,86 @@ release at 10 MHz), and every code shown under VALID is within 1 LSB of its sett
 In power-down the OTAs, comparators, clock drivers and reference amplifiers are cut, VREFP and VREFN are clamped to
 VSS, and only the bias diode (the 1 uA of IBIAS) and leakage remain. After release, init holds every OTA off with
 its outputs and summing nodes tied to VCM and its CMFB capacitors preset, for two clock cycles after the
-synchronised release, while the references start with boosted amplifiers.
+synchronised release, while the references start with boosted amplifiers. With the references of this revision,
+VCM is not up by the time init ends when the release comes just before a clock edge, and the S/H then stays stuck
+(see Results and the open work).
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/safpipe6.toml` in a fresh clone (the CI run made
-before this revision was committed), on the schematic netlists: every block is transistors, the correction logic is
-co-simulated in Icarus, and no block is drawn yet. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
-passives), fast (ff, 1.32 V, 85 C, bcs passives).
+No whole sign-off run of this revision has completed yet: a first one was stopped when it showed about 14 CPU-minutes
+per offset sample, which would have put the whole run over CI's time, and the offset deck was then made to stop
+once its step has been read. The figures below come from check runs: `signoff sim signoff/safpipe6.toml BENCH
+--corner X` on the circuits of commit 297dfb3, with the S/H and MDAC1 simulated from their extracted layouts, every
+other block from its schematic with estimated wire loads, and the correction logic co-simulated in Icarus. Corners:
+typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient
+devices are silent in ngspice, so SNDR is that of a noiseless transient.
 
-| row | limit | result | bench, corners | status |
+| row | limit | result | check run | status |
 |---|---|---|---|---|
-| main function (function_typ) | SNDR >= 34 dB | 34.5 dB (SFDR 42.6 dB, ENOB 5.44) | sine, typ | met |
-| missing codes 1 to 62 | 0 | 4 (typ), 0 (slow), 11 (fast) | ramp, all | missed |
-| offset, \|mean\| + 3 sigma | <= 6 mV | 11.7 (typ), 10.5 (slow), 10.9 mV (fast); sigma 3.3 to 3.7 mV; 4 of 60 runs stop in ngspice | offset, all, 20 samples each | missed |
-| S/H deviation from a line | <= 1.5 mV (extracted) | 0.29 (typ), 0.33 mV (fast); the slow run stops in ngspice | sh_linearity, all | open |
-| wake-up | <= 1000 ns | 905 to 908 ns (VALID's rise; codes settle earlier) | wakeup, all | met |
-| wake-up, stretch | <= 500 ns | 908 ns | wakeup, all | missed (stretch) |
-| power-down current | <= 5 uA | 2.40 uA (CLK running), 2.13 uA (CLK stopped before PD) | pd, fast | met |
-| active power | <= 2.5 mW | 1.87 mW (1.56 mA) | power, typ | met |
-| loop phase margin | >= 60 deg | 61.6 deg worst (fast) | stability, all | met |
-| CM loop phase margin | >= 45 deg | 54.4 deg worst (slow) | stability, all | met |
-| wake-up, final code against the input | <= 2 LSB | 0 | wakeup, all | met |
-| wake-up, codes under VALID outside +-1 LSB | 0 | 0 | wakeup, all | met |
+| main function (function_typ) | SNDR >= 34 dB | 36.5 dB (SFDR 45.1 dB, ENOB 5.76), 7 % margin | sine, typ | met |
+| missing codes 1 to 62 | 0 | 0 at typ, slow and fast | ramp, each corner | met |
+| offset, \|mean\| + 3 sigma | <= 6 mV | typ 0.6 to 1.3 mV and fast 0.0 to 1.9 mV in samples 1 to 4; at slow samples 1 to 3 give no figure (the codes drift by 2 LSB over the ramp) and sample 4 gives -5.1 mV | offset, samples 1 to 4 of each corner | missed (pending) |
+| S/H deviation from a line | <= 1.5 mV (extracted) | 0.34 (typ, design run), 0.29 (slow), 0.32 mV (fast); 78 % margin | sh_linearity | met |
+| wake-up | <= 1000 ns | 910 ns worst (slow, release 2 ns after an edge); 809 to 814 ns for the release 2 ns before one; 9 % margin | wakeup, each corner | met |
+| wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
+| power-down current | <= 5 uA | 2.98 uA with CLK running, 2.80 uA with CLK stopped before PD; 40 % margin | pd, fast | met |
+| active power | <= 2.5 mW | 1.93 mW (1.61 mA); 23 % margin | power, typ | met |
+| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin | stability, design runs | met |
+| CM loop phase margin | >= 45 deg | 54.4 deg worst (slow), 21 % margin | stability, design runs | met |
+| wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
+| wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
+| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H) | sh_block | met |
+| MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.21 / -0.20 / -0.20 % (typ / slow / fast); SIGNOFF PASS in the stopped whole run's first configuration | mdac1_residue | met |
 | model rows, logic bench and flow | | not built | | open |
 
-Static figures of the same ramps: DNL 1 LSB (typ, fast) and 0.5 LSB (slow), INL 0.55 / 0.41 / 0.54 LSB, offset
-0.01 to 0.03 LSB, gain error 0.12 / 0.57 / 0.00 LSB (typ / slow / fast).
+Static figures of the ramps: DNL 0.5 LSB at every corner (the ramp's own resolution), INL 0.48 / 0.52 / 0.45 LSB (typ / slow /
+fast), offset -0.007 / -0.015 / 0.001 LSB, gain error -0.048 / -0.078 / 0.013 LSB. VREFP - VREFN at the end of amplify phases spreads by 2.06 / 1.75 / 2.71 mV over the ramp, a little over the 2 mV that the plan allows at typ and fast.
 
-![Ramp at typ](docs/plots/ramp.png) ![Spectrum at typ](docs/plots/sine_spectrum.png)
-
-The two plots are written by `meas/plots.py` (`make typ`) from the ramp and sine records of that run.
+The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/mdac1_layout.png` (MDAC1,
+283 x 519 um). The ramp and spectrum plots in `doc/plots/` are still those of the first cut's whole run; `make plots`
+renews them from the next whole run.
 
 ### Simulation time
 
-With eight runs at once, the whole converter simulates at about 1 CPU-minute per simulated microsecond: the ramp at
-typ took 869 s for 14.4 us, the sine 926 s, one offset sample 311 to 401 s, the wake-up run (4.8 us) 250 s, pd 131 s,
-power 138 s and sh_linearity 106 s. The spec check of the whole run took 3786 s, and CI as a whole about 65 minutes
-on 8 cores. Two settings matter: reltol = 1e-3 (2.2 times faster than 1e-4 on an MDAC check, with the residue within
-8 uV) and `set xtrtol=7`, without which ngspice lowers trtol to 1 for the whole circuit because of the co-simulation
-bridges.
-
+CPU time of single check runs with seven or eight runs at once on 8 cores: ramp 1737 s (slow) and 1884 s (fast) for
+14.4 us, sine 1798 s, sh_linearity 257 to 281 s, pd 232 s, power 249 s, one offset sample stopped at 3.55 us 397 s
+(typ). The rate is about 120 CPU-s per simulated us, 2.3 times the first cut's: the converter has about 60 % more
+transistors (MDAC1 with offset storage, gate switches in every comparator, the extended clock phases) and takes
+smaller steps. KLU saves 1.17 times on a transient (its deviation figure moved by 0.8 uV); a 5 ns maximum step
+with vntol = 1e-5 saved 1.10 times but moved the S/H deviation from 0.34 to 0.54 mV, so it is not used. With the
+offset deck stopping after its step (about 3.6 us of 5.5), the whole run is estimated at about 100 minutes on 8
+cores: over the 90-minute aim and within CI's 120.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make typ` | builds the netlists and the co-simulated logic, digitises a ramp and a coherent sine at the typical corner (`signoff sim`), and writes `build/ramp.png` and `build/sine_spectrum.png` |
-| `make test` | runs the measurement tests (pytest), then `signoff run signoff/safpipe6.toml` whole, then prints `signoff/pending` |
+| `make typ` | builds the netlists, the drawn blocks' layouts and the co-simulated logic, digitises a ramp and a coherent sine at the typical corner (`signoff sim`), and writes `build/ramp.png` and `build/sine_spectrum.png` |
+| `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/` (the converter, and the drawn S/H and MDAC1), then prints `signoff/pending` |
 | `make pytest` | the measurement tests alone |
+| `make layout` | draws the S/H and MDAC1 into `build/gds/` |
+| `make blocks` | the block benches at the three corners, outside CI (`benches/blocks.toml`); their logs go to `build/blocks/` and their figures are kept in `doc/blocks.md` |
+| `make block-offsets` | the blocks' own offsets over 20 fixed-seed mismatch samples at each corner |
+| `make crossings` | the block benches once at the crossings of the specification's ranges (slow and cold, slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, passives against transistors) |
+| `make wakeup-stopped` | the converter's wake-ups with CLK stopped high and then low in power-down, at the three corners, outside CI |
+| `make plots` | the plots in `doc/plots/` from the typical-corner records of the last whole sign-off run |
 
 `signoff` is the project's sign-off command and a tool that the project needs (it is installed on the
 development machines and in CI). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, and CI passes on it while the design is incomplete.
 
-The other tools are ngspice 45 (with d_cosim and Icarus Verilog), xschem, and the IHP SG13G2 kit under `PDK_ROOT`.
-The Python packages are in `requirements.txt`; `.ci/run` installs them.
+The other tools are ngspice 45 (with d_cosim and Icarus Verilog), xschem, KLayout with the kit's PCells (run by the
+Python in `PYTHON_EXE`), Magic and netgen (used by `signoff` for extraction and LVS), and the IHP SG13G2 kit under
+`PDK_ROOT`. The Python packages are in `requirements.txt`; `.ci/run` installs them.
+
+## Documents
+
+`doc/design_review.rst` keeps every review finding (R1 to R25 and the cases of the second reading of the plan) with
+its test or run and status; `doc/failures.md` the design failures met so far, each with its cause and fix;
+`doc/blocks.md` the figures of the block benches.
 
 ## Open work
 
-`signoff/pending` lists every open item with its reason: the missed rows above, the real-number model and its
-agreement rows, the logic's bench and OpenROAD flow, the drawn S/H and MDAC1, the datasheet, the planted faults, the
-crossing-corner runs, and the stability of the MDAC2 and MDAC3 loops. The design failures met so far are in
-`docs/failures.md`; the review findings and their status are in `docs/review.md` and `doc/design_review.rst`.
+`signoff/pending` lists every open item with its reason: the offset row (the slow corner drifts), the real-number
+model and its agreement rows, the logic's bench and OpenROAD flow, the datasheet, the planted faults and the
+crossing runs. The review findings that are still open are marked so in `doc/design_review.rst`.

@@ -225,18 +225,58 @@ now as tall as the row's tallest finger.
 transistors against 126 in the schematic, which slowed every converter bench. The switches are now one or two tall
 fingers each: 141 transistors.
 
+## Second cut: the drawn MDAC1
+
+**Cf wiring heavier than Cs wiring.** The summing node's track ran beside the Cf plate net, so xp coupled 57 fF to
+it and 35 fF to the Cs plate net, which predicts a gain error of about -2.5 %. A vss shield on both sides of each
+summing-node track brings both to 6.3 fF.
+
+**176 fF from a summing node to vss.** The spine was 124 um wide across the capacitor array and the shields sat
+right beside the summing nodes. The spine is now packed into slots with empty tracks next to xp and xn: 140 fF.
+
+**Wrong comparator decisions in the drawn stage.** One and then two of eight decisions were wrong: 17 fF from the
+clock's complement to one latch node against 1 fF to the other, and 11.5 fF from a held reference gate to a latch
+node. The held gate nets are now grouped between quiet nets, and every net that swings at the strobe runs between
+vss shields.
+
+**A CMFB kick at the end of init.** 29 fF from the cmfb net to init moved the output CM at the first read to
+0.748 V; shielding cmfb brought it to 0.677 V at typ.
+
+**0.32 mV of systematic offset.** The early sampling phase and its complement each ran on one side of the spine
+only, so the two summing nodes saw different kicks when their switch opened. Every phase and DAC line that switches
+while the summing nodes float now has a line on each side (-0.12 mV, `mdac1_offset.sp` on the extraction).
+
+## Second cut: wake-up
+
+**The second wake-up never converted.** With the references of the second cut, the wakeup bench's second release
+(2 ns before a rising CLK edge, after a 1 us power-down) left the S/H stuck near 0.1 V and the codes at 31 to 35
+for an input of -0.33 V (typ). VCM, a ladder tap of about 8 kOhm, had to charge the 20 to 22 pF that init ties to
+it (every amplifier output, summing node and CMFB capacitor, `refgen_initload.sp`) plus its 1 pF decap, a time
+constant of about 200 ns, and init ended 202 ns after the release with VCM at 0.38 V: the S/H's NMOS pair came
+out of init without headroom, the failing case of R3. The first wake-up passed only because its release waited a
+cycle more in the synchroniser. While boost is high, VCM and VCMI are now held at VDD/2 and VDD/4 by dividers from
+VDD (about 240 and 120 uA, cut when init ends), and init lasts one cycle more, so it ends at least 302 ns after
+the release with VREFP within 3 mV at slow. Both wake-ups, and both stopped-clock wake-ups, then pass at every
+corner (wakeup_ns 806 to 912 ns in the design runs).
+
+**A VCM buffer that did worse.** A single-stage amplifier copying the 0.6 V point of refamp A's sense divider onto
+VCM left VCM 89 mV low (slow) and 35 mV low (fast) when init ended; it was dropped for the dividers.
+
+**The wake-up deck read internal ports by the wrong name.** A debug copy saved `xdut.run`, which is a port of the
+macro and so has the fixture's name `run`; ngspice stopped at the save and the run gave nothing.
+
 ## Open failures
 
-**Missing codes at typ and fast.** The ramp misses 4 codes at typ and 11 at fast (none at slow); the missing codes
-repeat every 8 codes (13, 29, 45, 53 at typ), which points at the flash. A diagnostic run at typ with a DC input
-showed the reference taps swinging by up to 60 mV for a few ns after the flash strobe while the MDAC3 output
-collapses into its reset. Removing the MDAC output reset (so that the residue holds after the strobe) made it worse:
-9 missing codes at typ (`signoff sim ramp --corner typ` on a copy). Not mended yet.
+**The offset drifts at slow.** In the offset check run at slow (commit 297dfb3, fixed-seed mismatch), sample 2 ran
+its whole ramp with codes falling from 31 to 29 while the input rose by 2 LSB, so no mid-scale step was found;
+sample 3 stayed at 31; sample 1 stopped at its first reads with a code of 32 or more; sample 4 gave -5.1 mV. The
+first four samples at typ and fast give 0.0 to 1.9 mV. Something
+in the residue path moves by about 3 LSB over 1.5 us at ss, 1.08 V, -20 C; not diagnosed yet.
 
-**Offset three times its budget.** |mean| + 3 sigma is 10.5 to 11.7 mV at the three corners (sigma 3.3 to 3.7 mV)
-against a 4.8 mV plan. The unit switch grew to 4u/0.5u and 8u/0.5u for its on-resistance at slow, so the charge
-injected by the MDAC top-plate switches, and its mismatch, grew with it; that is the first suspect. Not mended yet.
+**The first code after init is wrong.** When init lets the S/H and MDAC1 amplifiers go, their output CM overshoots
+by 0.19 V (typ) to 0.28 V (fast) for a cycle, so the first code from a sample taken after init is wrong at typ and
+fast. VALID's count covers it, with one cycle of margin.
 
-**Timestep too small.** With mismatch, 4 of 60 offset runs stop in ngspice (at 21 ns, 150 ns and 300 ns, around the
-supply ramp, the release and the first init edge), and the slow sh_linearity run stops at 2.8 us at node vref. A
-10 ns supply ramp also stopped the slow wake-up run; the benches now ramp the supply over 50 ns. Not mended yet.
+**Timestep too small.** The first cut lost 4 of 60 offset runs and the slow sh_linearity run this way. No check run
+of this revision has stopped in ngspice so far (the sh_linearity runs at slow and fast, and the offset samples run
+so far), but the 60 offset samples of a whole run have not all been run.
