@@ -197,14 +197,14 @@ Review of the first cut
      - serious
      - 10 switch units a side on the summing-node switch and a 1.5 x second stage (ota_m1).
      - ``stability``, MDAC1 sampling loop, every corner
-     - closed: MDAC1 sampling loop 63.3 / 68.6 / 74.7 deg (fast / typ / slow, ``stability`` runs during design, on the working tree of commit 3c8b146)
+     - closed: MDAC1 sampling loop 63.3 / 68.6 / 74.7 deg (fast / typ / slow, ``stability`` check runs)
    * - R20
      - The stability bench missed loops and loads.
      - serious
      - Decks for MDAC1 sampling and amplify, MDAC2 and MDAC3 built from the blocks' own netlists, refamp A in
        boost; the S/H hold deck loaded with MDAC1's 8 units a side.
      - ``stability`` at every corner
-     - closed: every loop 61.6 deg worst (S/H sampling loop at fast) and every CM loop 54.4 deg worst (slow), ``stability`` runs during design on the working tree of commit 3c8b146; the 65 deg aim is missed by the S/H and MDAC1 sampling loops at fast
+     - closed: every loop 61.6 deg worst (S/H sampling loop at fast) and every CM loop 54.4 deg worst (slow), ``stability`` check runs; the 65 deg aim is missed by the S/H and MDAC1 sampling loops at fast
    * - R21
      - Loads were missing on most nets, on the raw decisions and RUN, and CKO was the S/H's p1 itself.
      - serious

@@ -86,11 +86,11 @@ devices are silent in ngspice, so SNDR is that of a noiseless transient.
 | wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
 | power-down current | <= 5 uA | 2.98 uA with CLK running, 2.80 uA with CLK stopped before PD; 40 % margin | pd, fast | met |
 | active power | <= 2.5 mW | 1.93 mW (1.61 mA); 23 % margin | power, typ | met |
-| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin | stability, design runs | met |
-| CM loop phase margin | >= 45 deg | 54.4 deg worst (slow), 21 % margin | stability, design runs | met |
+| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin | stability, each corner | met |
+| CM loop phase margin | >= 45 deg | 54.4 deg worst (slow), 21 % margin | stability, each corner | met |
 | wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
-| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H) | sh_block | met |
+| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H); `signoff run signoff/sh.toml` on commit be9d298: SIGNOFF PASS | sh_block | met |
 | MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.21 / -0.20 / -0.20 % (typ / slow / fast); SIGNOFF PASS in the stopped whole run's first configuration | mdac1_residue | met |
 | model rows, logic bench and flow | | not built | | open |
 
