@@ -37,45 +37,37 @@ typ: all
 	signoff sim $(CONFIG) ramp sine --corner typ || echo "make typ: a row is missed or a run failed (see above)"
 	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build
 
-# block benches at the three corners, outside CI; each run's printed figures go to build/blocks/BENCH.CORNER.log
+# signoff sim of benches (1) at corners (2) with options (3) through benches/blocks.toml, outside CI; each run's
+# printed figures go to (4)/BENCH.CORNER.log
+define simulate
+	@mkdir -p $(4)
+	@for bench in $(1); do for corner in $(2); do \
+	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner $(3)"; \
+	  signoff sim benches/blocks.toml $$bench --corner $$corner $(3) > $(4)/$$bench.$$corner.log 2>&1 \
+	    || echo "  failed: see $(4)/$$bench.$$corner.log"; \
+	done; done
+endef
+
 BLOCK_BENCHES := ron leakage bias_block clkgen_block comparator_block flash_block refgen_block sh_block mdac23_settle \
   mdac1_residue
 OFFSET_BENCHES := ota_mdac_offset mdac1_offset
+CROSSINGS := ss_cold ss_hot ff_hot_low ff_cold_high ss_bcs ff_wcs
+
+# block benches at the three corners
 blocks: all
-	@mkdir -p build/blocks
-	@for bench in $(BLOCK_BENCHES); do for corner in typ slow fast; do \
-	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner"; \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 \
-	    || echo "  failed: see build/blocks/$$bench.$$corner.log"; \
-	done; done
+	$(call simulate,$(BLOCK_BENCHES),typ slow fast,,build/blocks)
 
 # the blocks' own offsets over 20 fixed-seed mismatch samples at each corner
 block-offsets: all
-	@mkdir -p build/blocks
-	@for bench in $(OFFSET_BENCHES); do for corner in typ slow fast; do \
-	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner --samples 20"; \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner --samples 20 > build/blocks/$$bench.$$corner.log 2>&1 \
-	    || echo "  failed: see build/blocks/$$bench.$$corner.log"; \
-	done; done
+	$(call simulate,$(OFFSET_BENCHES),typ slow fast,--samples 20,build/blocks)
 
-# the converter's wake-ups with CLK stopped high, then low, in power-down, at the three corners, outside CI
+# the converter's wake-ups with CLK stopped high, then low, in power-down, at the three corners
 wakeup-stopped: all
-	@mkdir -p build/blocks
-	@for corner in typ slow fast; do \
-	  echo "signoff sim benches/blocks.toml wakeup_stopped --corner $$corner"; \
-	  signoff sim benches/blocks.toml wakeup_stopped --corner $$corner > build/blocks/wakeup_stopped.$$corner.log 2>&1 \
-	    || echo "  failed: see build/blocks/wakeup_stopped.$$corner.log"; \
-	done
+	$(call simulate,wakeup_stopped,typ slow fast,,build/blocks)
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside CI
-CROSSINGS := ss_cold ss_hot ff_hot_low ff_cold_high ss_bcs ff_wcs
+# each block's shortest bench once at the crossings of the specification's ranges
 crossings: all
-	@mkdir -p build/crossings
-	@for bench in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
-	  echo "signoff sim benches/blocks.toml $$bench --corner $$corner"; \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-	    || echo "  failed: see build/crossings/$$bench.$$corner.log"; \
-	done; done
+	$(call simulate,$(BLOCK_BENCHES),$(CROSSINGS),,build/crossings)
 
 # the datasheet's plots from the records of the last whole sign-off run
 plots:
