@@ -5,7 +5,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/safpipe6.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1'
 
-.PHONY: all netlists cosim layout plots wakeup-stopped typ test pytest signoff blocks block-offsets crossings clean
+.PHONY: all netlists cosim layout plots wakeup-stopped typ test pytest signoff blocks block-offsets crossings logic flow \
+  clean
 
 all: netlists cosim layout
 
@@ -70,8 +71,18 @@ crossings: all
 	$(call simulate,$(BLOCK_BENCHES),$(CROSSINGS),,build/crossings)
 
 # the datasheet's plots from the records of the last whole sign-off run
-plots:
+plots: layout
 	python3 -m meas.plots build/signoff/safpipe6 doc/plots
+	$(PYTHON_EXE) layout/plot.py build/gds/sh.gds doc/plots/sh_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/mdac1.gds doc/plots/mdac1_layout.png
+
+# the correction logic: its self-checking bench and reset test in Icarus, then the OpenROAD flow and its plot
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
+	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/correct/base/6_final.gds doc/plots/correct_layout.png
 
 pytest:
 	python3 -m pytest -q tests

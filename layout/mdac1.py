@@ -493,7 +493,7 @@ def draw():
     # input pair: one finger a device, ABBA a half, so ABBAABBA across the spine
     a, b = (mos, NMOS, 6, 1, 1, "d1p", "xn", "tail"), (mos, NMOS, 6, 1, 1, "d1n", "xp", "tail")
     y = row(y, [("same", a), ("same", b), ("same", b), ("same", a), ("pair", (mos, NMOS, 16, 0.5, 2, "o1n", "vcas1", "d1p")),
-                ("same", (mos, NMOS, 8, 1, 2, "tail", "vbn", "foot1")), ("same", (mos, NMOS, 4, 0.13, 1, "foot1", "pdb", "vss")),
+                ("same", (mos, NMOS, 8, 1, 2, "tail", "vbn", "foot1")), ("pair", (mos, NMOS, 0.5, 1, 1, "o1n", "vbn", "foot1")), ("same", (mos, NMOS, 4, 0.13, 1, "foot1", "pdb", "vss")),
                 ("left", (mos, NMOS, 1, 3, 1, "vcas1", "vcas1", "tail"))], first=FIRST_PAIR)
     y = row(y, [("pair", tg(k, a, b, ph)) for k, a, b, ph in M_SW])
     y = row(y, [("pair", tgp(k, a, b, BAR[ph])) for k, a, b, ph in M_SW], well=True)

@@ -1,9 +1,7 @@
-// Digital correction for safpipe6: aligns the three 1.5-bit stage decisions and the flash code of one
-// sample, adds them with their overlap, and marks the output valid a fixed count of cycles after the
-// synchronised power-down release. Each decision is registered half a cycle after its comparator makes it:
-// stages 1 and 3 decide near the rising CLK edge and are taken on the falling edge, stage 2 and the flash
-// decide near the falling edge and are taken on the rising edge. D leaves on the rising edge 2.5 cycles
-// after the sampling edge (the falling CLK edge that ends the S/H's sampling phase).
+// Digital correction for safpipe6. Each stage decision is registered half a cycle after its comparator makes
+// it (stages 1 and 3 on the falling edge, stage 2 and the flash on the rising edge), so the four codes of one
+// sample meet on the rising edge 2.5 cycles after its sampling edge and are added with their overlap. VALID
+// rises a fixed count of edges after the synchronised power-down release, long enough for the analog wake-up.
 `timescale 1ns / 1ps
 
 module correct #(
@@ -43,7 +41,8 @@ module correct #(
         end
     end
 
-    // decisions made near the falling edge, and the sum
+    // decisions made near the falling edge, and the sum; its range is exactly 0 to 63, so overrange on
+    // either side saturates without a clamp
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             stage1_rise <= '0;
@@ -57,7 +56,8 @@ module correct #(
         end
     end
 
-    // valid after the wake-up count
+    // VALID on the eighth edge that sees RUN; RUN comes from CLK a little ahead of this clock, and if it rises
+    // inside an edge's window only the count's lowest bit can differ, so VALID moves by one edge at most
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             count <= '0;

@@ -183,6 +183,17 @@ C {devices/lab_pin.sym} 1020 1600 0 1 {name=l114 lab=pdb}
 C {devices/lab_pin.sym} 1060 1570 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1060 1600 0 0 {name=l116 lab=vdd}
 T {PD: loads off} 1130 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MBL1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -30 0 0 {name=l201 lab=o1n}
+C {devices/lab_pin.sym} 1540 0 0 1 {name=l202 lab=vbn}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l203 lab=foot1}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l204 lab=vss}
+T {~2.5 uA bleed: with the pair starved the output stage still sources ~8 uA, so the amplifier can't rest with its outputs low} 1650 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 160 0 0 {name=MBL2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 130 0 0 {name=l205 lab=o1p}
+C {devices/lab_pin.sym} 1540 160 0 1 {name=l206 lab=vbn}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l207 lab=foot1}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l208 lab=vss}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 40 0 0 {name=p3 lab=outp}

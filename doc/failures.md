@@ -265,13 +265,32 @@ VCM left VCM 89 mV low (slow) and 35 mV low (fast) when init ended; it was dropp
 **The wake-up deck read internal ports by the wrong name.** A debug copy saved `xdut.run`, which is a port of the
 macro and so has the fixture's name `run`; ngspice stopped at the save and the run gave nothing.
 
-## Open failures
+## Third cut: the NMOS-input amplifiers at slow
 
-**The offset drifts at slow.** In the offset check run at slow (commit 297dfb3, fixed-seed mismatch), sample 2 ran
-its whole ramp with codes falling from 31 to 29 while the input rose by 2 LSB, so no mid-scale step was found;
-sample 3 stayed at 31; sample 1 stopped at its first reads with a code of 32 or more; sample 4 gave -5.1 mV. The
-first four samples at typ and fast give 0.0 to 1.9 mV. Something
-in the residue path moves by about 3 LSB over 1.5 us at ss, 1.08 V, -20 C; not diagnosed yet.
+**The S/H rested with its outputs at 0.17 V at slow.** The offset check run at slow (commit 297dfb3) found no
+mid-scale step in three of four samples: codes fell from 31 to 29 while the input rose. A debug copy of the offset
+deck that saved every residue (ss, 1.08 V, -20 C, no mismatch and samples 1 and 2) showed the S/H's output CM
+falling from 0.54 V to 0.17 V within 200 ns of the end of init and staying there, in every run. The S/H then
+passed its input on with a lag of about a microsecond, which is what looked like a drift. When init releases
+the amplifier its second-stage sinks pull the outputs down before the first stage has brought o1 down from VDD;
+in unity feedback the inputs follow, the NMOS pair is cut off, and nothing is left to lift the outputs: the CMFB
+can only ease the sinks, and M6's current with the pair starved is a leakage, so the loop rests there. The
+ramp, wake-up and sh_linearity benches at slow had passed with the amplifier in this state, because they allow
+an LSB or measure the S/H against its own line. Three attempts, each with the debug deck at slow:
+1. The amplifier held off in PD only, so it runs through init: it started while VCM was still low and pulled the
+   VCM tap, the references and MDAC1 down with it (VREFP - VREFN 0.25 V at 1.3 us). Dropped.
+2. The amplifier enabled by RUN, one cycle or more before init ends: the S/H came back to 0.6 V only at 1.2 us,
+   and the swing it made on the way tipped MDAC1's amplifier, which has the same input stage, into the same
+   state at 1.5 us. Dropped.
+3. A bleed of about 2.5 uA from each first-stage output (0.5/1 um NMOS on vbn, cut in PD with the tail), in
+   ota_sh and ota_m1, so that with the pair starved M6 still sources several microamperes and the outputs
+   rise. The S/H's output CM is back at 0.63 V by 0.9 us and every residue is steady from then on (no
+   mismatch and samples 1 and 2 at slow), and typ and fast keep their figures. Kept; both layouts carry the two
+   devices, and DRC and LVS pass.
+
+The offset deck's ramp now starts at 1.0 us instead of 1.2 us: every residue is steady from 0.9 us at slow.
+
+## Open failures
 
 **The first code after init is wrong.** When init lets the S/H and MDAC1 amplifiers go, their output CM overshoots
 by 0.19 V (typ) to 0.28 V (fast) for a cycle, so the first code from a sample taken after init is wrong at typ and
