@@ -6,7 +6,7 @@ CONFIG := signoff/safpipe6.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1'
 
 .PHONY: all netlists cosim layout plots wakeup-stopped typ test pytest signoff blocks block-offsets crossings logic flow \
-  clean
+  datasheet clean
 
 all: netlists cosim layout
 
@@ -83,6 +83,11 @@ logic:
 flow:
 	bash flow/run.sh
 	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/correct/base/6_final.gds doc/plots/correct_layout.png
+
+# the datasheet's table of printed figures from the last whole sign-off run
+datasheet:
+	python3 -m meas.datasheet build/signoff/safpipe6 doc/datasheet_figures.md \
+	  "the whole sign-off run of commit $$(git rev-parse --short HEAD) (build/signoff/safpipe6)"
 
 pytest:
 	python3 -m pytest -q tests

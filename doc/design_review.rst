@@ -82,7 +82,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open: this revision's whole run is estimated at about 100 minutes on 8 cores, over the 90-minute aim; the offset deck now stops once its step has been read (README, simulation time)
+     - open: the whole run of commit fbddd94 took 6031 s in CI (over the 90-minute aim, within 120); the model bench adds about 110 CPU-minutes, and the offset ramp now starts at 1.0 us (README, simulation time)
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser
@@ -170,7 +170,7 @@ Review of the first cut
        pair (beta 0.32 to 0.33). Each block's offset measured alone first (budget in ``doc/blocks.md``).
      - ``ota_mdac_offset.sp`` and ``mdac1_offset.sp``, 20 samples at each corner; ``offset``, 20 samples at
        each corner
-     - open: blocks alone meet their budget (``doc/blocks.md``); the converter's offset in the check runs is in the README, where the slow corner drifts by 2 LSB over the ramp
+     - blocks alone meet their budget (``doc/blocks.md``). The slow corner's drift was the S/H amplifier resting with its outputs at 0.17 V after init, mended by a first-stage bleed in ota_sh and ota_m1 (``doc/failures.md``). Check runs of commit 38602ee: slow samples 1 to 6 give 0.0016, 0.0016, 0.0016, -1.28, -0.64 and 0.64 mV (the ramp steps by 0.64 mV), typ samples 1 and 2 0.0016 mV; the 20 samples a corner stand in the whole run
    * - R16
      - Comparators decided while their input moved: codes 13, 29, 45 and 53 missing at typ, 11 at fast.
      - serious
@@ -224,7 +224,7 @@ Review of the first cut
      - serious
      - A run that stops fails its row; the node and cause of each stop are found and mended.
      - every sample and corner of the whole run
-     - open: in the offset check runs at slow, samples 1 to 3 give no figure because the codes drift (README); none of the check runs stopped in ngspice, but the 60 offset samples have not all been run
+     - open until a whole run: the slow offset samples of commit 297dfb3 gave no figure because the S/H had latched low (R15); none of the check runs of commit 38602ee stopped in ngspice, but the 60 offset samples have not all been run
    * - R24
      - Documents claimed more than was run.
      - serious

@@ -1,0 +1,45 @@
+import pytest
+
+from meas import datasheet
+
+
+def run_folder(tmp_path, runs):
+    for (bench, folder, log), text in runs.items():
+        path = tmp_path / "spec" / bench / folder
+        path.mkdir(parents=True, exist_ok=True)
+        (path / log).write_text(text)
+    return tmp_path
+
+
+def test_corners_and_samples(tmp_path):
+    folder = run_folder(tmp_path, {
+        ("ramp", "typ", "post.log"): "inl_lsb = 0.4\nnoise\n",
+        ("ramp", "slow", "post.log"): "inl_lsb = 0.6\n",
+        ("ramp", "fast", "run.log"): "inl_lsb = 0.2\n",
+        ("offset", "typ_sample_1", "post.log"): "offset_mv = 1\n",
+        ("offset", "typ_sample_2", "post.log"): "offset_mv = 3\n",
+        ("offset", "typ_sample_3", "post.log"): "offset_mv = 2\n",
+    })
+    found = datasheet.figures(folder)
+    assert found[("ramp", "inl_lsb")] == {"typ": [0.4], "slow": [0.6], "fast": [0.2]}
+    text = datasheet.table(found, "a test")
+    assert "| ramp | inl_lsb | LSB | 0.2 (fast) | 0.4 | 0.6 (slow) |" in text
+    # mean 2, sigma 1, so |mean| + 3 sigma = 5
+    assert "| offset | offset_mv | typ | 3 | 2 | 1 | 5 |" in text
+
+
+def test_negative_mean(tmp_path):
+    folder = run_folder(tmp_path, {("offset", f"slow_sample_{k}", "post.log"): f"offset_mv = {v}\n"
+                                   for k, v in enumerate((-1, -3, -2), 1)})
+    assert "| offset | offset_mv | slow | 3 | -2 | 1 | 5 |" in datasheet.table(datasheet.figures(folder), "x")
+
+
+def test_missing_folder(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figures(tmp_path / "none")
+
+
+def test_no_figures(tmp_path):
+    folder = run_folder(tmp_path, {("ramp", "typ", "post.log"): "missing_codes: zero\n"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figures(folder)

@@ -63,36 +63,45 @@ In power-down the OTAs, comparators, clock drivers and reference amplifiers are 
 VSS, and only the bias diode (the 1 uA of IBIAS) and leakage remain. After release, init holds every OTA off with
 its outputs and summing nodes tied to VCM and its CMFB capacitors preset, for two clock cycles after the
 synchronised release, while the references start with boosted amplifiers. With the references of this revision,
-VCM is not up by the time init ends when the release comes just before a clock edge, and the S/H then stays stuck
-(see Results and the open work).
+VCM is up before init ends. Each NMOS-input amplifier (S/H and MDAC1) bleeds about 2.5 uA from each first-stage
+output, so that it can never rest with its outputs low: without it the S/H came out of init at slow with its
+outputs at 0.17 V and stayed there (`doc/failures.md`).
 
 ## Results
 
-No whole sign-off run of this revision has completed yet: a first one was stopped when it showed about 14 CPU-minutes
-per offset sample, which would have put the whole run over CI's time, and the offset deck was then made to stop
-once its step has been read. The figures below come from check runs: `signoff sim signoff/safpipe6.toml BENCH
---corner X` on the circuits of commit 297dfb3, with the S/H and MDAC1 simulated from their extracted layouts, every
-other block from its schematic with estimated wire loads, and the correction logic co-simulated in Icarus. Corners:
-typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient
-devices are silent in ngspice, so SNDR is that of a noiseless transient.
+No whole sign-off run of this revision has completed yet. The figures below come from check runs: `signoff sim
+signoff/safpipe6.toml BENCH --corner X`, with the S/H and MDAC1 simulated from their extracted layouts, every other
+block from its schematic with estimated wire loads, and the correction logic co-simulated in Icarus. Most are
+from the circuits of commit 297dfb3; those marked 38602ee are from the circuits with the amplifiers' first-stage
+bleed. In the 297dfb3 runs at slow the S/H amplifier rested with its outputs at 0.17 V after init
+(`doc/failures.md`), so their slow figures are superseded by the next whole run. Corners: typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are
+silent in ngspice, so SNDR on transistors is that of a noiseless transient; the model's noise is an estimate
+from .noise.
 
 | row | limit | result | check run | status |
 |---|---|---|---|---|
 | main function (function_typ) | SNDR >= 34 dB | 36.5 dB (SFDR 45.1 dB, ENOB 5.76), 7 % margin | sine, typ | met |
 | missing codes 1 to 62 | 0 | 0 at typ, slow and fast | ramp, each corner | met |
-| offset, \|mean\| + 3 sigma | <= 6 mV | typ 0.6 to 1.3 mV and fast 0.0 to 1.9 mV in samples 1 to 4; at slow samples 1 to 3 give no figure (the codes drift by 2 LSB over the ramp) and sample 4 gives -5.1 mV | offset, samples 1 to 4 of each corner | missed (pending) |
+| offset, \|mean\| + 3 sigma | <= 6 mV | slow samples 1 to 6: 0.0016, 0.0016, 0.0016, -1.28, -0.64, 0.64 mV (2.3 mV from these six); typ samples 1 and 2: 0.0016 mV; the ramp steps by 0.64 mV (check runs of commit 38602ee) | offset | met in the check runs; 20 samples a corner in the whole run |
 | S/H deviation from a line | <= 1.5 mV (extracted) | 0.34 (typ, design run), 0.29 (slow), 0.32 mV (fast); 78 % margin | sh_linearity | met |
-| wake-up | <= 1000 ns | 910 ns worst (slow, release 2 ns after an edge); 809 to 814 ns for the release 2 ns before one; 9 % margin | wakeup, each corner | met |
+| wake-up | <= 1000 ns | 910 ns worst (slow, release 2 ns after an edge; 38602ee: slow 910 / 814 ns, fast 906 / 810 ns); 9 % margin | wakeup, each corner | met |
 | wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
 | power-down current | <= 5 uA | 2.98 uA with CLK running, 2.80 uA with CLK stopped before PD; 40 % margin | pd, fast | met |
 | active power | <= 2.5 mW | 1.93 mW (1.61 mA); 23 % margin | power, typ | met |
-| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin | stability, each corner | met |
+| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin; 63.2 deg at fast in 38602ee | stability, each corner | met |
 | CM loop phase margin | >= 45 deg | 54.4 deg worst (slow), 21 % margin | stability, each corner | met |
 | wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
 | S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H); `signoff run signoff/sh.toml` on commit be9d298: SIGNOFF PASS | sh_block | met |
 | MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.21 / -0.20 / -0.20 % (typ / slow / fast); SIGNOFF PASS in the stopped whole run's first configuration | mdac1_residue | met |
-| model rows, logic bench and flow | | not built | | open |
+| SNDR, model (sndr) | >= 34 dB | 36.97 dB at typ, no mismatch (SFDR 51.5 dB, ENOB 5.85); a first version of the block decks gave 36.90 and 36.65 dB on typ samples 1 and 2, 36.92 dB at slow and 37.00 dB at fast | model | met in the check runs; 10 samples a corner in the whole run |
+| model against transistors, offset and gain | <= 0.25 LSB | 0.016 and 0.067 LSB on the typ ramp record of commit 297dfb3 | ramp | to be shown by the whole run |
+| correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic (helper run of `signoff sim`, commit 38602ee) | met |
+| correction logic, reset test | 0 unknown outputs | 0 | logic | met |
+| correction logic, setup slack | >= 0 ns | 9.01 ns (slow), 9.60 ns (fast), 5 % derate | flow | met |
+| correction logic, hold slack | >= 0 ns | 0.375 ns (slow), 0.127 ns (fast) | flow | met |
+| correction logic, routing DRC and antenna violations | 0 | 0 | flow | met |
 
 Static figures of the ramps: DNL 0.5 LSB at every corner (the ramp's own resolution), INL 0.48 / 0.52 / 0.45 LSB (typ / slow /
 fast), offset -0.007 / -0.015 / 0.001 LSB, gain error -0.048 / -0.078 / 0.013 LSB. VREFP - VREFN at the end of amplify phases spreads by 2.06 / 1.75 / 2.71 mV over the ramp, a little over the 2 mV that the plan allows at typ and fast.
@@ -104,13 +113,15 @@ renews them from the next whole run.
 ### Simulation time
 
 CPU time of single check runs with seven or eight runs at once on 8 cores: ramp 1737 s (slow) and 1884 s (fast) for
-14.4 us, sine 1798 s, sh_linearity 257 to 281 s, pd 232 s, power 249 s, one offset sample stopped at 3.55 us 397 s
-(typ). The rate is about 120 CPU-s per simulated us, 2.3 times the first cut's: the converter has about 60 % more
-transistors (MDAC1 with offset storage, gate switches in every comparator, the extended clock phases) and takes
-smaller steps. KLU saves 1.17 times on a transient (its deviation figure moved by 0.8 uV); a 5 ns maximum step
-with vntol = 1e-5 saved 1.10 times but moved the S/H deviation from 0.34 to 0.54 mV, so it is not used. With the
-offset deck stopping after its step (about 3.6 us of 5.5), the whole run is estimated at about 100 minutes on 8
-cores: over the 90-minute aim and within CI's 120.
+14.4 us, sine 1798 s, sh_linearity 257 to 281 s, pd 232 s, power 249 s (commit 297dfb3); one offset sample about
+360 s at slow now that its ramp starts at 1.0 us and it stops after its step; the model bench about 3 to 4
+CPU-minutes a sample, most of it the S/H and MDAC1 deck, whose references start from zero. The rate is about 120
+CPU-s per simulated us, 2.3 times the first cut's: the converter has about 60 % more transistors (MDAC1 with offset
+storage, gate switches in every comparator, the extended clock phases) and takes smaller steps. KLU saves 1.17
+times on a transient (its deviation figure moved by 0.8 uV); a 5 ns maximum step with vntol = 1e-5 saved 1.10 times
+but moved the S/H deviation from 0.34 to 0.54 mV, so it is not used. The last whole run (commit fbddd94, without the
+model, the logic and the planted faults) took 6031 s of CI; this revision adds about 110 CPU-minutes of model runs,
+so its whole run is estimated at 105 to 120 minutes on 8 cores, over the 90-minute aim.
 
 ## Commands
 
@@ -119,6 +130,9 @@ cores: over the 90-minute aim and within CI's 120.
 | `make typ` | builds the netlists, the drawn blocks' layouts and the co-simulated logic, digitises a ramp and a coherent sine at the typical corner (`signoff sim`), and writes `build/ramp.png` and `build/sine_spectrum.png` |
 | `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/` (the converter, and the drawn S/H and MDAC1), then prints `signoff/pending` |
 | `make pytest` | the measurement tests alone |
+| `make logic` | the correction logic's self-checking bench around the model and its reset test, in Icarus |
+| `make flow` | the correction logic through the kit's stock OpenROAD flow, timed at slow and fast, and its plot |
+| `make datasheet` | the datasheet's table of every printed figure from the last whole sign-off run |
 | `make layout` | draws the S/H and MDAC1 into `build/gds/` |
 | `make blocks` | the block benches at the three corners, outside CI (`benches/blocks.toml`); their logs go to `build/blocks/` and their figures are kept in `doc/blocks.md` |
 | `make block-offsets` | the blocks' own offsets over 20 fixed-seed mismatch samples at each corner |
@@ -136,12 +150,13 @@ Python in `PYTHON_EXE`), Magic and netgen (used by `signoff` for extraction and 
 
 ## Documents
 
-`doc/design_review.rst` keeps every review finding (R1 to R25 and the cases of the second reading of the plan) with
-its test or run and status; `doc/failures.md` the design failures met so far, each with its cause and fix;
-`doc/blocks.md` the figures of the block benches.
+`doc/datasheet.md` is the datasheet, with `doc/datasheet_figures.md` generated from the last whole sign-off run
+(`make datasheet`). `doc/design_review.rst` keeps every review finding (R1 to R25 and the cases of the second
+reading of the plan) with its test or run and status; `doc/failures.md` the design failures met so far, each with
+its cause and fix; `doc/blocks.md` the figures of the block benches.
 
 ## Open work
 
-`signoff/pending` lists every open item with its reason: the offset row (the slow corner drifts), the real-number
-model and its agreement rows, the logic's bench and OpenROAD flow, the datasheet, the planted faults and the
-crossing runs. The review findings that are still open are marked so in `doc/design_review.rst`.
+`signoff/pending` lists every open item with its reason: the model's planted fault, which is built and shown at
+typ but not yet a sign-off fault because of its cost, and the record of the crossing runs. The review findings
+that are still open are marked so in `doc/design_review.rst`.

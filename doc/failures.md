@@ -290,6 +290,29 @@ an LSB or measure the S/H against its own line. Three attempts, each with the de
 
 The offset deck's ramp now starts at 1.0 us instead of 1.2 us: every residue is steady from 0.9 us at slow.
 
+## Third cut: the model and the logic
+
+**A post script can't read the sign-off header.** The ramp's post saw SIGNOFF_HEADER set but its file gone, so the
+model's block decks could not run there; the ramp became a command bench that runs the same deck and post, then
+the block decks and the model.
+
+**The model's parameter path was cut at 64 characters.** Icarus read `+params` into a short buffer and opened a
+truncated path; the buffer is 1024 characters and a test covers a long path.
+
+**.noise stopped with "ac input not found".** The noise decks now set the source's AC magnitude with `alter`.
+
+**A failed measure kept its old value.** The S/H deck's last residue measure fell after the end of the transient and
+reported the previous point; the transient was lengthened and model.sh fails on any `Error:` line.
+
+**A flash staircase too narrow for a mismatch sample.** +-14 mV around each threshold missed one comparator; the
+staircase spans +-33 mV.
+
+**The flow's timing script stopped with RCX-0004.** `adjust_rc` before `extract_parasitics` finds no design; it
+is called after extraction.
+
+**Registers stayed unknown at time 0 in Icarus.** `pd = 1'b1` at declaration gives no `posedge pd`; the reset test
+drives PD unknown and then high.
+
 ## Open failures
 
 **The first code after init is wrong.** When init lets the S/H and MDAC1 amplifiers go, their output CM overshoots
