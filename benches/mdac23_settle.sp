@@ -10,7 +10,7 @@ MDAC2 residue settling with its real load (MDAC3 sampling, its comparators)
 .options method=gear reltol=1e-4
 
 * One sampling phase after init, then MDAC2 amplifies from ta on. The amplify phase is held past the window
-* so that the residue at ta + tw can be compared with its settled value 150 ns later; the first is what the
+* so that the residue at ta + tw can be compared with its settled value 112 ns later; the first is what the
 * next stage samples. The input sits near full scale, so the residue steps by about 0.38 V differential.
 * errN_pct is the error at ta + tw against the settled value, in percent of the 0.8 V differential full scale.
 

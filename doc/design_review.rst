@@ -94,7 +94,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - lesser
      - Long L only (0.5 um unit, NMOS 4u, PMOS 8u); units in parallel where a lower Ron is needed.
      - ``ron.sp`` at every corner and the crossings
-     - closed at the three corners: unit 3.60 kOhm at slow (``make blocks``); the crossings, ss, 85 C among them, are not run for this revision
+     - closed: unit 3.60 kOhm at slow and ss_cold, 2.91 kOhm at ss, 85 C (``make blocks`` and ``make crossings``, ``doc/crossings.md``)
    * - R12
      - Flash outer thresholds of a 4-input StrongARM.
      - lesser

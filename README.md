@@ -153,10 +153,12 @@ Python in `PYTHON_EXE`), Magic and netgen (used by `signoff` for extraction and 
 `doc/datasheet.md` is the datasheet, with `doc/datasheet_figures.md` generated from the last whole sign-off run
 (`make datasheet`). `doc/design_review.rst` keeps every review finding (R1 to R25 and the cases of the second
 reading of the plan) with its test or run and status; `doc/failures.md` the design failures met so far, each with
-its cause and fix; `doc/blocks.md` the figures of the block benches.
+its cause and fix; `doc/blocks.md` the figures of the block benches, and `doc/crossings.md` those at the crossings
+of the specification's ranges, with what misses there.
 
 ## Open work
 
 `signoff/pending` lists every open item with its reason: the model's planted fault, which is built and shown at
-typ but not yet a sign-off fault because of its cost, and the record of the crossing runs. The review findings
+typ but not yet a sign-off fault because of its cost, and the blocks that miss a budget or a row at a crossing
+(MDAC1's gain error at fast, 1.08 V, 85 C, and MDAC1 and MDAC2 settling at 85 C). The review findings
 that are still open are marked so in `doc/design_review.rst`.

@@ -62,8 +62,8 @@ are short or stacked.
 | MDAC1 current | 486 uA | 473 uA | 493 uA | `make blocks` |
 | MDAC2 residue settling error at 38 ns (`mdac23_settle.sp`) | 1.01 % | 0.26 % | 0.94 % | `make blocks` |
 
-The MDAC2 settling deck has a single sampling phase after init, so its output CM (0.85 V at the three corners) has
-not settled when it measures; its figure overstates the settling error of a running converter, and a deck with a
+The MDAC2 settling deck has a single sampling phase after init, so its output CM has not settled when it measures
+(its positive output is at 0.85 V at the three corners); its figure overstates the settling error of a running converter, and a deck with a
 few cycles ahead of the measured phase is still to be written. The first MDAC1 residue after init is wrong
 because its output CM overshoots to 0.94 V when init lets its amplifier go; it recovers within the next cycle, and
 VALID's count covers the pipeline's first samples.

@@ -285,8 +285,12 @@ an LSB or measure the S/H against its own line. Three attempts, each with the de
 3. A bleed of about 2.5 uA from each first-stage output (0.5/1 um NMOS on vbn, cut in PD with the tail), in
    ota_sh and ota_m1, so that with the pair starved M6 still sources several microamperes and the outputs
    rise. The S/H's output CM is back at 0.63 V by 0.9 us and every residue is steady from then on (no
-   mismatch and samples 1 and 2 at slow), and typ and fast keep their figures. Kept; both layouts carry the two
+   mismatch and samples 1 and 2 at slow), and the offset at typ, the wake-up at slow and fast and the stability at fast keep their figures (check runs). Kept; both layouts carry the two
    devices, and DRC and LVS pass.
+
+The bleed has a cost at one crossing: MDAC1's residue gain error at ff, 1.08 V, 85 C went from -0.30 % to -0.59 %
+(`doc/crossings.md`), past its +-0.5 % row, with the output near the supply at the deck's first level. It stays
+listed in the pending list.
 
 The offset deck's ramp now starts at 1.0 us instead of 1.2 us: every residue is steady from 0.9 us at slow.
 
