@@ -35,6 +35,9 @@ build/correct_cosim.vvp: rtl/correct.sv benches/correct_cosim.sv
 # ramp and coherent sine at the typical corner, with their plots in build/; a missed row is reported and the
 # records are still plotted, while a run that left no record fails in the plot step
 typ: all
+	@echo "make typ: ramp (128 samples, then the model on the same ramp) and coherent sine at the typical corner,"
+	@echo "  two ngspice runs of 14.4 us of the whole converter at once; about 30 minutes on this machine, silent until"
+	@echo "  both end. Their folders are in build/signoff/safpipe6.sim.ramp+sine/spec/."
 	signoff sim $(CONFIG) ramp sine --corner typ || echo "make typ: a row is missed or a run failed (see above)"
 	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build
 

@@ -29,8 +29,9 @@ def line_fit(inputs, codes, low=1, high=62):
     return offset, gain_error
 
 
-def dnl_inl(inputs, codes, low=1, high=62):
-    """DNL and INL in LSB from code transitions on a monotonic ramp (code density would need more samples).
+def profile(inputs, codes, low=1, high=62):
+    """Transition codes, DNL and INL in LSB from code transitions on a monotonic ramp (code density would need
+    more samples). DNL k is the width of the step from transition k to the next one.
 
     A transition is placed mid-way between the last input below it and the first input at or above it.
     """
@@ -55,4 +56,10 @@ def dnl_inl(inputs, codes, low=1, high=62):
     actual = np.array([edges[code] for code in known])
     fit = np.polyfit(ideal, actual, 1)
     inl = (actual - np.polyval(fit, ideal)) / LSB
+    return np.array(known), dnl, inl
+
+
+def dnl_inl(inputs, codes, low=1, high=62):
+    """Worst DNL and INL in LSB (see profile)."""
+    _, dnl, inl = profile(inputs, codes, low, high)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))

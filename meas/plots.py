@@ -1,4 +1,5 @@
-"""Plots of the newest typical-corner ramp and sine records under a folder: codes against input, and the spectrum.
+"""Plots of the newest typical-corner ramp and sine records under a folder: codes against input with DNL and INL,
+and the spectrum.
 
 Usage: python3 -m meas.plots SEARCH_FOLDER OUTPUT_FOLDER
 """
@@ -12,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import codes
+from . import codes, linearity
 from .post import parameters
 from .wave import read
 
@@ -40,12 +41,18 @@ def main(argv):
     output.mkdir(parents=True, exist_ok=True)
 
     (inputs, found), _ = samples(newest(search, "ramp"))
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, (axes, errors) = plt.subplots(1, 2, figsize=(10, 4), dpi=100)
     axes.step(1e3 * inputs, found, where="mid", label="transistors")
     axes.plot(1e3 * inputs, np.clip(np.floor(32 + inputs / 0.0125), 0, 63), ":", label="ideal")
     axes.set(xlabel="differential input (mV)", ylabel="output code", title="Ramp at the typical corner")
     axes.legend()
     axes.grid(alpha=0.3)
+    known, dnl, inl = linearity.profile(inputs, found)
+    errors.step(known[:-1], dnl, where="post", label="DNL")
+    errors.plot(known, inl, "o-", markersize=3, label="INL")
+    errors.set(xlabel="code", ylabel="LSB", ylim=(-1, 1), title="DNL and INL (0.5 LSB ramp steps)")
+    errors.legend()
+    errors.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "ramp.png")
 
