@@ -43,6 +43,14 @@ The S/H and MDAC1 are drawn (`layout/sh.py`, `layout/mdac1.py`): their capacitor
 ring of dummies, their amplifier input pairs interdigitated, and every converter bench simulates their extracted
 netlists. The other blocks are simulated from their schematics with estimated wire loads.
 
+The real-number model (`model/`, SystemVerilog run in Icarus) has one module a block: the S/H with its gain,
+offset, bow and sampled noise, each MDAC with its fitted Cs/Cf, offset and DAC levels, and the comparator
+thresholds. The model bench (`benches/model.sh`) runs short block decks (`benches/model_*.sp`) at the corner and
+mismatch sample, fits the parameters (`meas/model.py`), and converts a 1024-point near-Nyquist tone through
+`rtl/correct.sv`; the ramp bench runs the model on its own ramp to compare offset and gain with the transistors.
+The correction logic has a self-checking bench around the model and a reset test (`benches/logic.sh`), and goes
+through the kit's stock OpenROAD flow (`flow/run.sh`).
+
 | port | direction | what it is |
 |---|---|---|
 | VINP, VINN | in | differential input, 0.6 V common mode, +-0.4 V full scale |
