@@ -68,7 +68,45 @@ def main(argv):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "sine_spectrum.png")
-    print(f"wrote {output / 'ramp.png'} and {output / 'sine_spectrum.png'}")
+    wrote = [output / "ramp.png", output / "sine_spectrum.png"]
+
+    # offsets of every mismatch sample, where the run has them
+    offsets = {}
+    for log in Path(search).rglob("post.log"):
+        corner = log.parent.name.split("_sample_")[0]
+        if log.parent.parent.name == "offset" and "_sample_" in log.parent.name:
+            for line in log.read_text().splitlines():
+                if line.startswith("offset_mv = "):
+                    offsets.setdefault(corner, []).append(float(line.split("=")[1]))
+    if offsets:
+        figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+        axes.hist([offsets[c] for c in sorted(offsets)], bins=np.arange(-4.8, 5.0, 0.64), label=sorted(offsets))
+        axes.set(xlabel="offset (mV)", ylabel="samples",
+                 title=f"Offset, {sum(len(v) for v in offsets.values())} mismatch samples")
+        axes.legend()
+        axes.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(output / "offset_histogram.png")
+        wrote.append(output / "offset_histogram.png")
+
+    # the first wake-up, at the typical corner where the run has it: the code and VALID after the release
+    record = newest(search, "wakeup")
+    par = parameters(record.parent / "wakeup_zero.par")
+    data = read(record, ["time", "valid", *codes.BITS])
+    code = sum((data[bit] > par["vdd"] / 2).astype(int) << (5 - k) for k, bit in enumerate(codes.BITS))
+    keep = data["time"] <= par["end"]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.plot(1e9 * (data["time"][keep] - par["release"]), code[keep], label="D")
+    axes.plot(1e9 * (data["time"][keep] - par["release"]), 63 * (data["valid"][keep] > par["vdd"] / 2), ":",
+              label="VALID")
+    axes.axhline(32 + par["vin"] / 0.0125, color="gray", linewidth=0.8, label="ideal code")
+    axes.set(xlabel="time after PD release (ns)", ylabel="code", title=f"Wake-up from all-zero ({record.parent.name})")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "wakeup.png")
+    wrote.append(output / "wakeup.png")
+    print("wrote " + ", ".join(str(path) for path in wrote))
     return 0
 
 

@@ -108,4 +108,4 @@ The other blocks are not drawn yet.
 |---|---|
 | `doc/plots/sh_layout.png`, `doc/plots/mdac1_layout.png` | `make plots` (layout/plot.py on the drawn blocks) |
 | `doc/plots/correct_layout.png` | `make flow` |
-| `doc/plots/ramp.png`, `doc/plots/sine_spectrum.png` | `make plots` from the last whole run's typical-corner records |
+| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner |
