@@ -170,7 +170,7 @@ Review of the first cut
        pair (beta 0.32 to 0.33). Each block's offset measured alone first (budget in ``doc/blocks.md``).
      - ``ota_mdac_offset.sp`` and ``mdac1_offset.sp``, 20 samples at each corner; ``offset``, 20 samples at
        each corner
-     - blocks alone meet their budget (``doc/blocks.md``). The slow corner's drift was the S/H amplifier resting with its outputs at 0.17 V after init, mended by a first-stage bleed in ota_sh and ota_m1 (``doc/failures.md``). Check runs of commit 38602ee: slow samples 1 to 6 give 0.0016, 0.0016, 0.0016, -1.28, -0.64 and 0.64 mV (the ramp steps by 0.64 mV), typ samples 1 and 2 0.0016 mV; the 20 samples a corner stand in the whole run
+     - closed: the slow corner's drift was the S/H amplifier resting with its outputs at 0.17 V after init, mended by a first-stage bleed in ota_sh and ota_m1 (``doc/failures.md``); whole run of commit ea78e2b, 20 samples a corner: \|mean\| + 3 sigma 3.35 / 2.96 / 3.69 mV (typ / slow / fast)
    * - R16
      - Comparators decided while their input moved: codes 13, 29, 45 and 53 missing at typ, 11 at fast.
      - serious
@@ -224,7 +224,7 @@ Review of the first cut
      - serious
      - A run that stops fails its row; the node and cause of each stop are found and mended.
      - every sample and corner of the whole run
-     - open until a whole run: the slow offset samples of commit 297dfb3 gave no figure because the S/H had latched low (R15); none of the check runs of commit 38602ee stopped in ngspice, but the 60 offset samples have not all been run
+     - closed for the offset runs: all 60 offset samples of the whole run of commit ea78e2b gave a figure and none stopped in ngspice, nor did any other run of it read before 15:00
    * - R24
      - Documents claimed more than was run.
      - serious
