@@ -88,7 +88,7 @@ so SNDR on transistors is that of a noiseless transient; the model's noise is an
 
 | row | limit | result | check run | status |
 |---|---|---|---|---|
-| main function (function_typ) | SNDR >= 34 dB | 36.5 dB (SFDR 45.1 dB, ENOB 5.76), 7 % margin | sine, typ | met |
+| main function (function_typ) | SNDR >= 34 dB | 36.44 dB (SFDR 46.3 dB, ENOB 5.76), 7 % margin | sine, typ, whole run | met |
 | missing codes 1 to 62 | 0 | 0 at typ, slow and fast; DNL 0.5 LSB, INL 0.47 / 0.56 / 0.50 LSB (typ / slow / fast) | ramp, whole run | met |
 | offset, \|mean\| + 3 sigma | <= 6 mV | 3.35 / 2.96 / 3.69 mV (typ / slow / fast; mean 0.10 / 0.13 / 0.00 mV, sigma 1.09 / 0.94 / 1.23 mV over 20 samples each; the ramp steps by 0.64 mV); 38 % margin at fast | offset, whole run | met |
 | S/H deviation from a line | <= 1.5 mV (extracted) | 0.343 / 0.273 / 0.327 mV (typ / slow / fast); 77 % margin | sh_linearity, whole run | met |
@@ -102,7 +102,7 @@ so SNDR on transistors is that of a noiseless transient; the model's noise is an
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
 | S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H); `signoff run signoff/sh.toml` on commit be9d298: SIGNOFF PASS | sh_block | met |
 | MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.21 / -0.20 / -0.20 % (typ / slow / fast); SIGNOFF PASS in the stopped whole run's first configuration | mdac1_residue | met |
-| SNDR, model (sndr) | >= 34 dB | 35.58 to 37.80 dB over the 30 samples (10 a corner); the 36 dB stretch is missed by the worst sample | model, whole run | met |
+| SNDR, model (sndr) | >= 34 dB | 35.58 to 37.80 dB over 28 of the 30 samples; typ and slow sample 5 give no value (a flash threshold outside the block deck's staircase) | model, whole run | open (pending) |
 | model against transistors, offset and gain | <= 0.25 LSB | offset 0.008 / 0.033 / 0.022 LSB, gain 0.103 / 0.003 / 0.0001 LSB (typ / slow / fast) | ramp, whole run | met |
 | correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic (helper run of `signoff sim`, commit 38602ee) | met |
 | correction logic, reset test | 0 unknown outputs | 0 | logic | met |
