@@ -95,10 +95,22 @@ datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ (the converter, and each drawn block of kind analog), one after the other
+# every configuration in signoff/ (the converter, and each drawn block of kind analog): the converter runs in the
+# foreground; the drawn blocks' configurations run beside it on two cores each, their output in
+# build/signoff-NAME.log and printed whole once they end, so that they fill the cores that the converter's last
+# long runs leave idle. Any configuration that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := $(filter-out signoff/safpipe6.toml,$(CONFIGS))
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build; pids=""; \
+	for config in $(BESIDE); do \
+	    signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run signoff/safpipe6.toml (beside it: $(BESIDE))"; \
+	status=0; signoff run signoff/safpipe6.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do echo "signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: all pytest signoff
 	@echo "Open items (signoff/pending):"

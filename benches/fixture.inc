@@ -8,6 +8,13 @@
 
 .include sources.inc
 
+* Trapezoidal integration in the converter decks, in place of the header's gear: side by side on the offset deck
+* (typ, no mismatch, one thread each, same load) 410 to 242 CPU-s, the same codes and offset, held S/H values
+* within 2 uV and MDAC1, MDAC2 and MDAC3 residues within 14, 47 and 267 uV, that is within 33 uV at the input;
+* offset samples 1 and 2 at each corner all ran through. TRTOL 20 with gear was as fast but stopped two of four
+* check runs with "timestep too small".
+.options method=trap
+
 Xdut vdd 0 pinp pinn vref ibias clk pd s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f0 f1 f2 f3 f4 f5 f6 cko run safpipe6
 
 * the logic's input pins and wiring: 6 fF on each raw decision and on RUN, and a clock tree of 40 registers

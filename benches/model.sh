@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Real-number model at the corner and mismatch sample: the block decks model_*.sp run with the cells' netlists
 # and models from the sign-off header, their points become the model's parameters, and the model converts a
-# near-Nyquist tone through the correction logic (sine), or the transistor ramp record ramp.txt of the same run
+# near-Nyquist tone through the correction logic (sine, its codes kept in model_codes.txt), or the transistor
+# ramp record ramp.txt of the same run
 # folder, for the model's offset and gain against the transistors' (ramp). The model's noise is seeded from
 # SIGNOFF_SEED. Usage: model.sh [sine|ramp]
 set -euo pipefail
@@ -28,7 +29,7 @@ for deck in "$root"/benches/model_*.sp; do
 done
 python3 -m meas.model params "${SIGNOFF_DIR}" "${SIGNOFF_SEED:-1}" > "${SIGNOFF_DIR}/model.par"
 case "$mode" in
-    sine) python3 -m meas.model sine "${SIGNOFF_DIR}/model.par" ;;
+    sine) python3 -m meas.model sine "${SIGNOFF_DIR}/model.par" "${SIGNOFF_DIR}/model_codes.txt" ;;
     ramp) python3 -m meas.model ramp "${SIGNOFF_DIR}/ramp.txt" "${SIGNOFF_DIR}/model.par" ;;
     *) echo "error: unknown mode $mode" >&2; exit 1 ;;
 esac

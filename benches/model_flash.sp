@@ -12,80 +12,38 @@ Model parameters of the flash: each comparator's threshold at the flash input fr
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* MDAC3 output: OTA in closed loop at the end of p1, ~200 Ohm at the strobe edge, with
-* 250 fF per side of wiring, feedback and sampling caps. Staircase: level 0 (-0.4 V) leaves every comparator
-* low; then twelve levels 6 mV apart from 33 mV below each nominal threshold, one a strobe, each applied 3 ns
-* before its strobe
-vinp sinp 0 pwl
-+ 0 {0.6-0.400/2} 7n {0.6-0.400/2} 7.2n {0.6-0.333/2} 17n {0.6-0.333/2} 17.2n {0.6-0.327/2}
-+ 27n {0.6-0.327/2} 27.2n {0.6-0.321/2} 37n {0.6-0.321/2} 37.2n {0.6-0.315/2} 47n {0.6-0.315/2}
-+ 47.2n {0.6-0.309/2} 57n {0.6-0.309/2} 57.2n {0.6-0.303/2} 67n {0.6-0.303/2} 67.2n {0.6-0.297/2}
-+ 77n {0.6-0.297/2} 77.2n {0.6-0.291/2} 87n {0.6-0.291/2} 87.2n {0.6-0.285/2} 97n {0.6-0.285/2}
-+ 97.2n {0.6-0.279/2} 107n {0.6-0.279/2} 107.2n {0.6-0.273/2} 117n {0.6-0.273/2} 117.2n {0.6-0.267/2}
-+ 127n {0.6-0.267/2} 127.2n {0.6-0.233/2} 137n {0.6-0.233/2} 137.2n {0.6-0.227/2} 147n {0.6-0.227/2}
-+ 147.2n {0.6-0.221/2} 157n {0.6-0.221/2} 157.2n {0.6-0.215/2} 167n {0.6-0.215/2} 167.2n {0.6-0.209/2}
-+ 177n {0.6-0.209/2} 177.2n {0.6-0.203/2} 187n {0.6-0.203/2} 187.2n {0.6-0.197/2} 197n {0.6-0.197/2}
-+ 197.2n {0.6-0.191/2} 207n {0.6-0.191/2} 207.2n {0.6-0.185/2} 217n {0.6-0.185/2} 217.2n {0.6-0.179/2}
-+ 227n {0.6-0.179/2} 227.2n {0.6-0.173/2} 237n {0.6-0.173/2} 237.2n {0.6-0.167/2} 247n {0.6-0.167/2}
-+ 247.2n {0.6-0.133/2} 257n {0.6-0.133/2} 257.2n {0.6-0.127/2} 267n {0.6-0.127/2} 267.2n {0.6-0.121/2}
-+ 277n {0.6-0.121/2} 277.2n {0.6-0.115/2} 287n {0.6-0.115/2} 287.2n {0.6-0.109/2} 297n {0.6-0.109/2}
-+ 297.2n {0.6-0.103/2} 307n {0.6-0.103/2} 307.2n {0.6-0.097/2} 317n {0.6-0.097/2} 317.2n {0.6-0.091/2}
-+ 327n {0.6-0.091/2} 327.2n {0.6-0.085/2} 337n {0.6-0.085/2} 337.2n {0.6-0.079/2} 347n {0.6-0.079/2}
-+ 347.2n {0.6-0.073/2} 357n {0.6-0.073/2} 357.2n {0.6-0.067/2} 367n {0.6-0.067/2} 367.2n {0.6-0.033/2}
-+ 377n {0.6-0.033/2} 377.2n {0.6-0.027/2} 387n {0.6-0.027/2} 387.2n {0.6-0.021/2} 397n {0.6-0.021/2}
-+ 397.2n {0.6-0.015/2} 407n {0.6-0.015/2} 407.2n {0.6-0.009/2} 417n {0.6-0.009/2} 417.2n {0.6-0.003/2}
-+ 427n {0.6-0.003/2} 427.2n {0.6+0.003/2} 437n {0.6+0.003/2} 437.2n {0.6+0.009/2} 447n {0.6+0.009/2}
-+ 447.2n {0.6+0.015/2} 457n {0.6+0.015/2} 457.2n {0.6+0.021/2} 467n {0.6+0.021/2} 467.2n {0.6+0.027/2}
-+ 477n {0.6+0.027/2} 477.2n {0.6+0.033/2} 487n {0.6+0.033/2} 487.2n {0.6+0.067/2} 497n {0.6+0.067/2}
-+ 497.2n {0.6+0.073/2} 507n {0.6+0.073/2} 507.2n {0.6+0.079/2} 517n {0.6+0.079/2} 517.2n {0.6+0.085/2}
-+ 527n {0.6+0.085/2} 527.2n {0.6+0.091/2} 537n {0.6+0.091/2} 537.2n {0.6+0.097/2} 547n {0.6+0.097/2}
-+ 547.2n {0.6+0.103/2} 557n {0.6+0.103/2} 557.2n {0.6+0.109/2} 567n {0.6+0.109/2} 567.2n {0.6+0.115/2}
-+ 577n {0.6+0.115/2} 577.2n {0.6+0.121/2} 587n {0.6+0.121/2} 587.2n {0.6+0.127/2} 597n {0.6+0.127/2}
-+ 597.2n {0.6+0.133/2} 607n {0.6+0.133/2} 607.2n {0.6+0.167/2} 617n {0.6+0.167/2} 617.2n {0.6+0.173/2}
-+ 627n {0.6+0.173/2} 627.2n {0.6+0.179/2} 637n {0.6+0.179/2} 637.2n {0.6+0.185/2} 647n {0.6+0.185/2}
-+ 647.2n {0.6+0.191/2} 657n {0.6+0.191/2} 657.2n {0.6+0.197/2} 667n {0.6+0.197/2} 667.2n {0.6+0.203/2}
-+ 677n {0.6+0.203/2} 677.2n {0.6+0.209/2} 687n {0.6+0.209/2} 687.2n {0.6+0.215/2} 697n {0.6+0.215/2}
-+ 697.2n {0.6+0.221/2} 707n {0.6+0.221/2} 707.2n {0.6+0.227/2} 717n {0.6+0.227/2} 717.2n {0.6+0.233/2}
-+ 727n {0.6+0.233/2} 727.2n {0.6+0.267/2} 737n {0.6+0.267/2} 737.2n {0.6+0.273/2} 747n {0.6+0.273/2}
-+ 747.2n {0.6+0.279/2} 757n {0.6+0.279/2} 757.2n {0.6+0.285/2} 767n {0.6+0.285/2} 767.2n {0.6+0.291/2}
-+ 777n {0.6+0.291/2} 777.2n {0.6+0.297/2} 787n {0.6+0.297/2} 787.2n {0.6+0.303/2} 797n {0.6+0.303/2}
-+ 797.2n {0.6+0.309/2} 807n {0.6+0.309/2} 807.2n {0.6+0.315/2} 817n {0.6+0.315/2} 817.2n {0.6+0.321/2}
-+ 827n {0.6+0.321/2} 827.2n {0.6+0.327/2} 837n {0.6+0.327/2} 837.2n {0.6+0.333/2}
-vinn sinn 0 pwl
-+ 0 {0.6+0.400/2} 7n {0.6+0.400/2} 7.2n {0.6+0.333/2} 17n {0.6+0.333/2} 17.2n {0.6+0.327/2}
-+ 27n {0.6+0.327/2} 27.2n {0.6+0.321/2} 37n {0.6+0.321/2} 37.2n {0.6+0.315/2} 47n {0.6+0.315/2}
-+ 47.2n {0.6+0.309/2} 57n {0.6+0.309/2} 57.2n {0.6+0.303/2} 67n {0.6+0.303/2} 67.2n {0.6+0.297/2}
-+ 77n {0.6+0.297/2} 77.2n {0.6+0.291/2} 87n {0.6+0.291/2} 87.2n {0.6+0.285/2} 97n {0.6+0.285/2}
-+ 97.2n {0.6+0.279/2} 107n {0.6+0.279/2} 107.2n {0.6+0.273/2} 117n {0.6+0.273/2} 117.2n {0.6+0.267/2}
-+ 127n {0.6+0.267/2} 127.2n {0.6+0.233/2} 137n {0.6+0.233/2} 137.2n {0.6+0.227/2} 147n {0.6+0.227/2}
-+ 147.2n {0.6+0.221/2} 157n {0.6+0.221/2} 157.2n {0.6+0.215/2} 167n {0.6+0.215/2} 167.2n {0.6+0.209/2}
-+ 177n {0.6+0.209/2} 177.2n {0.6+0.203/2} 187n {0.6+0.203/2} 187.2n {0.6+0.197/2} 197n {0.6+0.197/2}
-+ 197.2n {0.6+0.191/2} 207n {0.6+0.191/2} 207.2n {0.6+0.185/2} 217n {0.6+0.185/2} 217.2n {0.6+0.179/2}
-+ 227n {0.6+0.179/2} 227.2n {0.6+0.173/2} 237n {0.6+0.173/2} 237.2n {0.6+0.167/2} 247n {0.6+0.167/2}
-+ 247.2n {0.6+0.133/2} 257n {0.6+0.133/2} 257.2n {0.6+0.127/2} 267n {0.6+0.127/2} 267.2n {0.6+0.121/2}
-+ 277n {0.6+0.121/2} 277.2n {0.6+0.115/2} 287n {0.6+0.115/2} 287.2n {0.6+0.109/2} 297n {0.6+0.109/2}
-+ 297.2n {0.6+0.103/2} 307n {0.6+0.103/2} 307.2n {0.6+0.097/2} 317n {0.6+0.097/2} 317.2n {0.6+0.091/2}
-+ 327n {0.6+0.091/2} 327.2n {0.6+0.085/2} 337n {0.6+0.085/2} 337.2n {0.6+0.079/2} 347n {0.6+0.079/2}
-+ 347.2n {0.6+0.073/2} 357n {0.6+0.073/2} 357.2n {0.6+0.067/2} 367n {0.6+0.067/2} 367.2n {0.6+0.033/2}
-+ 377n {0.6+0.033/2} 377.2n {0.6+0.027/2} 387n {0.6+0.027/2} 387.2n {0.6+0.021/2} 397n {0.6+0.021/2}
-+ 397.2n {0.6+0.015/2} 407n {0.6+0.015/2} 407.2n {0.6+0.009/2} 417n {0.6+0.009/2} 417.2n {0.6+0.003/2}
-+ 427n {0.6+0.003/2} 427.2n {0.6-0.003/2} 437n {0.6-0.003/2} 437.2n {0.6-0.009/2} 447n {0.6-0.009/2}
-+ 447.2n {0.6-0.015/2} 457n {0.6-0.015/2} 457.2n {0.6-0.021/2} 467n {0.6-0.021/2} 467.2n {0.6-0.027/2}
-+ 477n {0.6-0.027/2} 477.2n {0.6-0.033/2} 487n {0.6-0.033/2} 487.2n {0.6-0.067/2} 497n {0.6-0.067/2}
-+ 497.2n {0.6-0.073/2} 507n {0.6-0.073/2} 507.2n {0.6-0.079/2} 517n {0.6-0.079/2} 517.2n {0.6-0.085/2}
-+ 527n {0.6-0.085/2} 527.2n {0.6-0.091/2} 537n {0.6-0.091/2} 537.2n {0.6-0.097/2} 547n {0.6-0.097/2}
-+ 547.2n {0.6-0.103/2} 557n {0.6-0.103/2} 557.2n {0.6-0.109/2} 567n {0.6-0.109/2} 567.2n {0.6-0.115/2}
-+ 577n {0.6-0.115/2} 577.2n {0.6-0.121/2} 587n {0.6-0.121/2} 587.2n {0.6-0.127/2} 597n {0.6-0.127/2}
-+ 597.2n {0.6-0.133/2} 607n {0.6-0.133/2} 607.2n {0.6-0.167/2} 617n {0.6-0.167/2} 617.2n {0.6-0.173/2}
-+ 627n {0.6-0.173/2} 627.2n {0.6-0.179/2} 637n {0.6-0.179/2} 637.2n {0.6-0.185/2} 647n {0.6-0.185/2}
-+ 647.2n {0.6-0.191/2} 657n {0.6-0.191/2} 657.2n {0.6-0.197/2} 667n {0.6-0.197/2} 667.2n {0.6-0.203/2}
-+ 677n {0.6-0.203/2} 677.2n {0.6-0.209/2} 687n {0.6-0.209/2} 687.2n {0.6-0.215/2} 697n {0.6-0.215/2}
-+ 697.2n {0.6-0.221/2} 707n {0.6-0.221/2} 707.2n {0.6-0.227/2} 717n {0.6-0.227/2} 717.2n {0.6-0.233/2}
-+ 727n {0.6-0.233/2} 727.2n {0.6-0.267/2} 737n {0.6-0.267/2} 737.2n {0.6-0.273/2} 747n {0.6-0.273/2}
-+ 747.2n {0.6-0.279/2} 757n {0.6-0.279/2} 757.2n {0.6-0.285/2} 767n {0.6-0.285/2} 767.2n {0.6-0.291/2}
-+ 777n {0.6-0.291/2} 777.2n {0.6-0.297/2} 787n {0.6-0.297/2} 787.2n {0.6-0.303/2} 797n {0.6-0.303/2}
-+ 797.2n {0.6-0.309/2} 807n {0.6-0.309/2} 807.2n {0.6-0.315/2} 817n {0.6-0.315/2} 817.2n {0.6-0.321/2}
-+ 827n {0.6-0.321/2} 827.2n {0.6-0.327/2} 837n {0.6-0.327/2} 837.2n {0.6-0.333/2}
+* MDAC3 output: OTA in closed loop at the end of p1, ~200 Ohm at the strobe edge, with 250 fF per side of
+* wiring, feedback and sampling caps. One staircase serves all seven comparators, strobed together at every
+* level: level 0 (-0.4 V) leaves every comparator low, then 90 levels 8 mV apart from -0.356 V to +0.356 V, so
+* that each threshold is found within +-56 mV of its nominal; each level is applied 3 ns before its strobe.
+* The PWL lines are written by benches/stairs.py.
+vlvl lvl 0 pwl
++ 0.0n -0.400 7.0n -0.400 7.2n -0.356 17.0n -0.356 17.2n -0.348 27.0n -0.348 27.2n -0.340 37.0n -0.340
++ 37.2n -0.332 47.0n -0.332 47.2n -0.324 57.0n -0.324 57.2n -0.316 67.0n -0.316 67.2n -0.308 77.0n -0.308
++ 77.2n -0.300 87.0n -0.300 87.2n -0.292 97.0n -0.292 97.2n -0.284 107.0n -0.284 107.2n -0.276 117.0n -0.276
++ 117.2n -0.268 127.0n -0.268 127.2n -0.260 137.0n -0.260 137.2n -0.252 147.0n -0.252 147.2n -0.244 157.0n -0.244
++ 157.2n -0.236 167.0n -0.236 167.2n -0.228 177.0n -0.228 177.2n -0.220 187.0n -0.220 187.2n -0.212 197.0n -0.212
++ 197.2n -0.204 207.0n -0.204 207.2n -0.196 217.0n -0.196 217.2n -0.188 227.0n -0.188 227.2n -0.180 237.0n -0.180
++ 237.2n -0.172 247.0n -0.172 247.2n -0.164 257.0n -0.164 257.2n -0.156 267.0n -0.156 267.2n -0.148 277.0n -0.148
++ 277.2n -0.140 287.0n -0.140 287.2n -0.132 297.0n -0.132 297.2n -0.124 307.0n -0.124 307.2n -0.116 317.0n -0.116
++ 317.2n -0.108 327.0n -0.108 327.2n -0.100 337.0n -0.100 337.2n -0.092 347.0n -0.092 347.2n -0.084 357.0n -0.084
++ 357.2n -0.076 367.0n -0.076 367.2n -0.068 377.0n -0.068 377.2n -0.060 387.0n -0.060 387.2n -0.052 397.0n -0.052
++ 397.2n -0.044 407.0n -0.044 407.2n -0.036 417.0n -0.036 417.2n -0.028 427.0n -0.028 427.2n -0.020 437.0n -0.020
++ 437.2n -0.012 447.0n -0.012 447.2n -0.004 457.0n -0.004 457.2n +0.004 467.0n +0.004 467.2n +0.012 477.0n +0.012
++ 477.2n +0.020 487.0n +0.020 487.2n +0.028 497.0n +0.028 497.2n +0.036 507.0n +0.036 507.2n +0.044 517.0n +0.044
++ 517.2n +0.052 527.0n +0.052 527.2n +0.060 537.0n +0.060 537.2n +0.068 547.0n +0.068 547.2n +0.076 557.0n +0.076
++ 557.2n +0.084 567.0n +0.084 567.2n +0.092 577.0n +0.092 577.2n +0.100 587.0n +0.100 587.2n +0.108 597.0n +0.108
++ 597.2n +0.116 607.0n +0.116 607.2n +0.124 617.0n +0.124 617.2n +0.132 627.0n +0.132 627.2n +0.140 637.0n +0.140
++ 637.2n +0.148 647.0n +0.148 647.2n +0.156 657.0n +0.156 657.2n +0.164 667.0n +0.164 667.2n +0.172 677.0n +0.172
++ 677.2n +0.180 687.0n +0.180 687.2n +0.188 697.0n +0.188 697.2n +0.196 707.0n +0.196 707.2n +0.204 717.0n +0.204
++ 717.2n +0.212 727.0n +0.212 727.2n +0.220 737.0n +0.220 737.2n +0.228 747.0n +0.228 747.2n +0.236 757.0n +0.236
++ 757.2n +0.244 767.0n +0.244 767.2n +0.252 777.0n +0.252 777.2n +0.260 787.0n +0.260 787.2n +0.268 797.0n +0.268
++ 797.2n +0.276 807.0n +0.276 807.2n +0.284 817.0n +0.284 817.2n +0.292 827.0n +0.292 827.2n +0.300 837.0n +0.300
++ 837.2n +0.308 847.0n +0.308 847.2n +0.316 857.0n +0.316 857.2n +0.324 867.0n +0.324 867.2n +0.332 877.0n +0.332
++ 877.2n +0.340 887.0n +0.340 887.2n +0.348 897.0n +0.348 897.2n +0.356
+vmid mid 0 0.6
+einp sinp mid lvl 0 0.5
+einn sinn mid lvl 0 -0.5
 rinp sinp inp 200
 rinn sinn inn 200
 cinp inp 0 0.25p
@@ -133,8 +91,8 @@ cf6 f6 0 10f
 
 .control
 save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
-tran 0.1n 855n
-* decision of strobe m read at 10 ns m + 9 ns, after the strobe has fallen (SR latch holds)
+tran 0.1n 915n
+* decision on level j read at 10 ns (j + 1) + 9 ns, after its strobe has fallen (the SR latch holds)
 let half = 0.5*v(vdd)[0]
 let k = 0
 while k < 7
@@ -160,8 +118,8 @@ while k < 7
   let j = 0
   let lows = 0
   let highs = 0
-  while j < 12
-    let tm = (12*k + j + 1)*10n + 9n
+  while j < 90
+    let tm = (j + 1)*10n + 9n
     meas tran dm find fk at=$&tm
     if dm > half
       let highs = highs + 1
@@ -170,9 +128,9 @@ while k < 7
     end
     let j = j + 1
   end
-* threshold between the last low and the first high level; a comparator found high on all twelve or low on
-* all twelve levels gives no threshold
-  let th = -0.3 + 0.1*k - 0.033 + 0.006*lows - 0.003
+* threshold between the last low and the first high level; a comparator found high on every level or low on
+* every level gives no threshold
+  let th = -0.356 + 0.008*lows - 0.004
   if lows = 0
     echo "flash_outside $&k"
   end

@@ -1,6 +1,7 @@
 """The real-number model of safpipe6 with its correction logic, run in Icarus on a list of input levels.
 
-Usage: python3 -m meas.model sine [PARAMS]   (model.sndr_db, model.sfdr_db, model.enob)
+Usage: python3 -m meas.model sine [PARAMS [CODES]]   (model.sndr_db, model.sfdr_db, model.enob; the tone's codes
+                                                      go to CODES, one a line, for the datasheet's spectrum)
        python3 -m meas.model ramp RECORD [PARAMS]   (model ramp against a transistor ramp record)
        python3 -m meas.model params DIR SEED   (the model's parameters from the block decks' logs in DIR)
 PARAMS is a file of `name value` lines for the model; without it every block is ideal.
@@ -74,8 +75,11 @@ def tone(count=TONE_COUNT, cycles=TONE_CYCLES, dbfs=-0.5):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
 
 
-def sine_figures(params=None):
-    sndr, sfdr, enob = spectrum.figures(run(tone(), params), TONE_CYCLES)
+def sine_figures(params=None, record=None):
+    found = run(tone(), params)
+    if record is not None:
+        Path(record).write_text("".join(f"{code}\n" for code in found))
+    sndr, sfdr, enob = spectrum.figures(found, TONE_CYCLES)
     return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": enob}
 
 
@@ -157,7 +161,7 @@ def main(arguments):
                 print(f"{name} {value:.9g}")
             return 0
         if arguments[0] == "sine":
-            figures = sine_figures(arguments[1] if len(arguments) > 1 else None)
+            figures = sine_figures(*arguments[1:3])
         else:
             from . import post
             record = Path(arguments[1])

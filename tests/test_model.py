@@ -40,6 +40,15 @@ def test_ideal_tone():
     assert 36.5 < figures["sndr_db"] < 38.0
 
 
+def test_tone_codes_kept(tmp_path):
+    record = tmp_path / "model_codes.txt"
+    figures = model.sine_figures(None, record)
+    found = np.loadtxt(record, dtype=int)
+    assert len(found) == model.TONE_COUNT and found.min() >= 0 and found.max() <= 63
+    assert found.min() < 4 and found.max() > 59
+    assert figures == model.sine_figures()
+
+
 def test_agreement_both_orders():
     levels = (np.arange(-128, 128) + 0.5) * LSB / 2
     ideal = model.run(levels)

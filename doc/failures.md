@@ -309,13 +309,30 @@ truncated path; the buffer is 1024 characters and a test covers a long path.
 reported the previous point; the transient was lengthened and model.sh fails on any `Error:` line.
 
 **A flash staircase too narrow for a mismatch sample.** +-14 mV around each threshold missed one comparator; the
-staircase spans +-33 mV.
+staircase spans +-33 mV. That still missed one comparator in 2 of the 30 model runs of the whole run of commit
+ea78e2b (typ and slow sample 5: the lowest comparator's threshold sits 44 mV above its nominal, found once the
+staircase was wider). The deck now drives one staircase across the whole flash range (-0.356 to +0.356 V in 8 mV
+steps, 90 levels) and reads every comparator at every level, so each threshold is found within +-56 mV of its
+nominal at the cost of 60 ns more transient; check runs at typ and slow, samples 1 to 5: every threshold found.
 
 **The flow's timing script stopped with RCX-0004.** `adjust_rc` before `extract_parasitics` finds no design; it
 is called after extraction.
 
 **Registers stayed unknown at time 0 in Icarus.** `pd = 1'b1` at declaration gives no `posedge pd`; the reset test
 drives PD unknown and then high.
+
+## Third cut: CI time
+
+**The whole CI ran past its 120-minute limit.** The converter's check alone took 6243 s in the whole run of commit
+ea78e2b, and the S/H's configuration, run after it, was stopped at the limit. Cause: 60 offset runs of about
+400 CPU-s each (more than half of all CPU), 30 model runs whose S/H and MDAC1 deck took about 150 CPU-s each,
+and the single 30-minute sine run, which the specification's row order puts after every model run, so that it ran
+alone at the end; the drawn blocks' configurations then ran one after the other. Attempts, each side by side on
+the offset deck at typ, one thread each: TRTOL 20 with gear, 1.8 times faster with the same codes, but it
+stopped a ramp run and one of two offset samples at slow with "timestep too small"; trapezoidal integration, 1.7
+times faster, within 33 uV at the input, every check run through. Fix: trapezoidal integration in the converter
+decks and the model's S/H and MDAC1 deck, and the drawn blocks' configurations run beside the converter's on two
+cores each.
 
 ## Open failures
 
