@@ -28,11 +28,17 @@ def newest(folder, name):
     return (typical or found)[-1]
 
 
-def spectrum_db(found):
-    """(frequency in MHz at 10 MS/s, power in dB below the largest bin) of a record of codes, DC left out."""
+def spectrum_plot(found, title, path):
+    """The spectrum of a record of codes at 10 MS/s, in dB below its largest bin, DC left out."""
     power = np.abs(np.fft.rfft(found - np.mean(found))) ** 2
     power[0] = 0
-    return np.arange(len(power)) / len(found) * 10.0, 10 * np.log10(np.maximum(power, 1e-12) / power.max())
+    decibels = 10 * np.log10(np.maximum(power, 1e-12) / power.max())
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.stem(np.arange(len(power)) / len(found) * 10.0, decibels, bottom=-100)
+    axes.set(xlabel="frequency (MHz)", ylabel="dBc", ylim=(-90, 5), title=title)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def samples(path):
@@ -65,26 +71,15 @@ def main(argv):
     figure.savefig(output / "ramp.png")
 
     (_, found), par = samples(newest(search, "sine"))
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.stem(*spectrum_db(found), bottom=-100)
-    axes.set(xlabel="frequency (MHz)", ylabel="dBc", ylim=(-90, 5),
-             title=f"Coherent sine, {int(par['cycles'])} cycles in {len(found)} samples")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output / "sine_spectrum.png")
+    spectrum_plot(found, f"Coherent sine, {int(par['cycles'])} cycles in {len(found)} samples",
+                  output / "sine_spectrum.png")
     wrote = [output / "ramp.png", output / "sine_spectrum.png"]
 
     # the model's tone at the typical corner, first mismatch sample, where the run has it
     kept = sorted(Path(search).rglob("typ_sample_1/model_codes.txt"))
     if kept:
         found = np.loadtxt(kept[-1], dtype=int)
-        figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-        axes.stem(*spectrum_db(found), bottom=-100)
-        axes.set(xlabel="frequency (MHz)", ylabel="dBc", ylim=(-90, 5),
-                 title=f"Model, typ sample 1: {len(found)}-sample coherent tone")
-        axes.grid(alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(output / "model_spectrum.png")
+        spectrum_plot(found, f"Model, typ sample 1: {len(found)}-sample coherent tone", output / "model_spectrum.png")
         wrote.append(output / "model_spectrum.png")
 
     # offsets of every mismatch sample, where the run has them
