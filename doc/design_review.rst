@@ -224,7 +224,7 @@ Review of the first cut
      - serious
      - A run that stops fails its row; the node and cause of each stop are found and mended.
      - every sample and corner of the whole run
-     - closed for the offset runs: all 60 offset samples of the whole run of commit ea78e2b gave a figure and none stopped in ngspice, nor did any other run of it read before 15:00
+     - closed: every run of the whole .ci/run of commit f8d8f3a (60 offset samples, 30 model runs, every corner of every bench) gave its figures and none stopped in ngspice; the runs of the earlier whole run of commit ea78e2b on gear read before 15:00 had not stopped either
    * - R24
      - Documents claimed more than was run.
      - serious

@@ -2,7 +2,7 @@
 
 Usage: python3 -m meas.datasheet RUN_FOLDER OUTPUT [LABEL]. RUN_FOLDER is build/signoff/NAME of a whole run (or
 build/signoff/NAME.sim.BENCH of a `signoff sim`); each run of a bench keeps its printed `name = number` lines in
-spec/BENCH/CORNER[_sample_K]/run.log and post.log. The table gives, for every printed figure, its least, typical
+spec/BENCH/CORNER[_sample_K]/run.log and post.log, or command.log for a bench that runs a command. The table gives, for every printed figure, its least, typical
 and greatest value over the corners, and for mismatch runs the mean and sigma over the samples.
 """
 
@@ -21,6 +21,14 @@ class DatasheetError(Exception):
     pass
 
 
+class Figures(dict):
+    """{(bench, figure): {corner: [values]}}, with `sampled` the (bench, figure, corner) read from mismatch runs."""
+
+    def __init__(self):
+        super().__init__()
+        self.sampled = set()
+
+
 def unit(name):
     for suffix, text in UNITS.items():
         if name.endswith(suffix):
@@ -33,13 +41,13 @@ def figures(folder):
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise DatasheetError(f"no spec folder in {folder}")
-    found = {}
+    found = Figures()
     for run in sorted(spec.glob("*/*")):
         match = FOLDER.match(run.name)
         if not run.is_dir() or not match:
             continue
         bench, corner = run.parent.name, match.group(1)
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = run / log
             if not path.is_file():
                 continue
@@ -47,6 +55,8 @@ def figures(folder):
                 hit = FIGURE.match(line.strip())
                 if hit:
                     found.setdefault((bench, hit.group(1)), {}).setdefault(corner, []).append(float(hit.group(2)))
+                    if match.group(2):
+                        found.sampled.add((bench, hit.group(1), corner))
     if not found:
         raise DatasheetError(f"no printed figure under {spec}")
     return found
@@ -66,8 +76,9 @@ def table(found, label):
         runs = ", ".join(f"{c} x{len(vs)}" if len(vs) > 1 else c for c, vs in sorted(corners.items()))
         lines.append(f"| {bench} | {name} | {unit(name)} | {low:.4g} ({where_low}) | {typ_text} | "
                      f"{high:.4g} ({where_high}) | {runs} |")
+    # several values of one run (a bench's loops, say) are not a spread over mismatch samples
     spread = [(key, c, vs) for key, corners in sorted(found.items()) for c, vs in sorted(corners.items())
-              if len(vs) > 2]
+              if (*key, c) in getattr(found, "sampled", ()) and len(vs) > 2]
     if spread:
         lines += ["", "Mismatch samples:", "", "| bench | figure | corner | samples | mean | sigma | abs(mean) + 3 sigma |",
                   "|---|---|---|---|---|---|---|"]

@@ -28,6 +28,13 @@ def test_corners_and_samples(tmp_path):
     assert "| offset | offset_mv | typ | 3 | 2 | 1 | 5 |" in text
 
 
+def test_several_values_of_one_run_are_not_samples(tmp_path):
+    folder = run_folder(tmp_path, {("stability", "typ", "command.log"): "pm_deg = 70\npm_deg = 80\npm_deg = 90\n"})
+    text = datasheet.table(datasheet.figures(folder), "x")
+    assert "| stability | pm_deg | deg | 70 (typ) | 80 | 90 (typ) | typ x3 |" in text
+    assert "Mismatch samples" not in text
+
+
 def test_negative_mean(tmp_path):
     folder = run_folder(tmp_path, {("offset", f"slow_sample_{k}", "post.log"): f"offset_mv = {v}\n"
                                    for k, v in enumerate((-1, -3, -2), 1)})

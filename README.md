@@ -77,58 +77,75 @@ outputs at 0.17 V and stayed there (`doc/failures.md`).
 
 ## Results
 
-A whole `.ci/run` of commit ea78e2b was started in a clean clone at 13:24; the figures marked "whole run" come
-from its finished benches (ramp, offset, wake-up, sh_linearity, pd, power; the configuration mdac1 had passed),
-read from its run folders while sine, the model, stability, logic, flow and signoff/sh.toml were still running.
-Other figures come from check runs (`signoff sim signoff/safpipe6.toml BENCH --corner X`), marked with their
-commit. The S/H and MDAC1 are simulated from their extracted layouts, every other block from its schematic with
-estimated wire loads, and the correction logic is co-simulated in Icarus. Corners: typ (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are silent in ngspice,
-so SNDR on transistors is that of a noiseless transient; the model's noise is an estimate from .noise.
+Every figure below comes from the whole `.ci/run` of commit f8d8f3a in a clean clone with an empty HOME (started
+19:26 on 2026-12-23, CI wall time 4653 s, exit 0): SIGNOFF PASS for safpipe6, mdac1 and sh. The S/H and MDAC1 are
+simulated from their extracted layouts, every other block from its schematic with estimated wire loads, and the
+correction logic is co-simulated in Icarus. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are silent in ngspice, so SNDR on transistors
+is that of a noiseless transient; the model's noise is an estimate from .noise. The converter decks and the
+model's S/H and MDAC1 deck use trapezoidal integration since this commit (see Simulation time); the figures of
+the earlier whole run on gear (commit ea78e2b) are beside them where they differ.
 
-| row | limit | result | check run | status |
+| row | limit | result | bench | status |
 |---|---|---|---|---|
-| main function (function_typ) | SNDR >= 34 dB | 36.44 dB (SFDR 46.3 dB, ENOB 5.76), 7 % margin | sine, typ, whole run | met |
-| missing codes 1 to 62 | 0 | 0 at typ, slow and fast; DNL 0.5 LSB, INL 0.47 / 0.56 / 0.50 LSB (typ / slow / fast) | ramp, whole run | met |
-| offset, \|mean\| + 3 sigma | <= 6 mV | 3.35 / 2.96 / 3.69 mV (typ / slow / fast; mean 0.10 / 0.13 / 0.00 mV, sigma 1.09 / 0.94 / 1.23 mV over 20 samples each; the ramp steps by 0.64 mV); 38 % margin at fast | offset, whole run | met |
-| S/H deviation from a line | <= 1.5 mV (extracted) | 0.343 / 0.273 / 0.327 mV (typ / slow / fast); 77 % margin | sh_linearity, whole run | met |
-| wake-up | <= 1000 ns | 907 / 910 / 906 ns (typ / slow / fast, release 2 ns after an edge), 811 / 814 / 810 ns for the release before one; 9 % margin | wakeup, whole run | met |
+| main function (function_typ) | SNDR >= 34 dB | 36.41 dB (SFDR 45.7 dB, ENOB 5.75), 7 % margin (gear: 36.44 dB) | sine, typ | met |
+| missing codes 1 to 62 | 0 | 0 at typ, slow and fast; DNL 0.5 LSB, INL 0.47 / 0.56 / 0.50 LSB (typ / slow / fast) | ramp | met |
+| offset, \|mean\| + 3 sigma | <= 6 mV | 3.52 / 2.96 / 3.69 mV (typ / slow / fast; mean 0.13 / 0.13 / 0.00 mV, sigma 1.13 / 0.94 / 1.23 mV over 20 samples each; the ramp steps by 0.64 mV); 38 % margin at fast (gear: 3.35 / 2.96 / 3.69 mV) | offset | met |
+| S/H deviation from a line | <= 1.5 mV (extracted) | 0.343 / 0.273 / 0.327 mV (typ / slow / fast); 77 % margin | sh_linearity | met |
+| wake-up | <= 1000 ns | 907 / 910 / 906 ns (typ / slow / fast, release 2 ns after an edge), 811 / 814 / 810 ns for the release before one; 9 % margin | wakeup | met |
 | wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
-| power-down current | <= 5 uA | 2.80 uA (CLK stopped before PD), 2.98 uA with CLK running; 40 % margin | pd, fast, whole run | met |
-| active power | <= 2.5 mW | 1.99 mW (1.66 mA); 20 % margin | power, typ, whole run | met |
-| loop phase margin | >= 60 deg | 61.6 deg worst (S/H sampling loop, fast), 3 % margin; 63.2 deg at fast in 38602ee | stability, each corner | met |
-| CM loop phase margin | >= 45 deg | 54.4 deg worst (slow), 21 % margin | stability, each corner | met |
+| power-down current | <= 5 uA | 2.80 uA (CLK stopped before PD), 3.02 uA with CLK running; 40 % margin | pd, fast | met |
+| active power | <= 2.5 mW | 1.99 mW (1.66 mA); 20 % margin | power, typ | met |
+| loop phase margin | >= 60 deg | 68.1 / 70.3 / 63.2 deg worst (typ / slow / fast), 5 % margin | stability | met |
+| CM loop phase margin | >= 45 deg | 60.9 / 56.1 / 63.9 deg worst (typ / slow / fast), 25 % margin | stability | met |
 | wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
-| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.027 / 0.081 / 0.026 mV (typ / slow / fast, design runs of the drawn S/H); `signoff run signoff/sh.toml` on commit be9d298: SIGNOFF PASS | sh_block | met |
-| MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.21 / -0.20 / -0.20 % (typ / slow / fast); SIGNOFF PASS in the stopped whole run's first configuration | mdac1_residue | met |
-| SNDR, model (sndr) | >= 34 dB | 35.58 to 37.80 dB over 28 of the 30 samples; typ and slow sample 5 give no value (a flash threshold outside the block deck's staircase) | model, whole run | open (pending) |
-| model against transistors, offset and gain | <= 0.25 LSB | offset 0.008 / 0.033 / 0.022 LSB, gain 0.103 / 0.003 / 0.0001 LSB (typ / slow / fast) | ramp, whole run | met |
-| correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic (helper run of `signoff sim`, commit 38602ee) | met |
+| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.024 to 0.086 mV (0.086 at slow); both planted faults caught (phases swapped: 4.4 to 5.3 mV; a unit drawn as a dummy: LVS) | sh_block | met (SIGNOFF PASS) |
+| MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.210 to -0.216 % (-0.216 at fast) | mdac1_residue | met (SIGNOFF PASS) |
+| SNDR, model (sndr) | >= 34 dB | 35.12 to 37.69 / 34.82 to 37.69 / 35.78 to 37.53 dB (typ / slow / fast, 10 samples each); 2 % margin at slow sample 5 | model | met |
+| SNDR, model, stretch | >= 36 dB | 3 of the 30 samples below 36 dB (sample 5 at each corner) | model | missed (stretch) |
+| model against transistors, offset and gain | <= 0.25 LSB | offset 0.008 / 0.033 / 0.022 LSB, gain 0.103 / 0.003 / 0.0001 LSB (typ / slow / fast) | ramp | met |
+| correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic | met |
 | correction logic, reset test | 0 unknown outputs | 0 | logic | met |
 | correction logic, setup slack | >= 0 ns | 9.01 ns (slow), 9.60 ns (fast), 5 % derate | flow | met |
 | correction logic, hold slack | >= 0 ns | 0.375 ns (slow), 0.127 ns (fast) | flow | met |
 | correction logic, routing DRC and antenna violations | 0 | 0 | flow | met |
 
-Static figures of the ramps: DNL 0.5 LSB at every corner (the ramp's own resolution), INL 0.48 / 0.52 / 0.45 LSB (typ / slow /
-fast), offset -0.007 / -0.015 / 0.001 LSB, gain error -0.048 / -0.078 / 0.013 LSB. VREFP - VREFN at the end of amplify phases spreads by 2.06 / 1.75 / 2.71 mV over the ramp, a little over the 2 mV that the plan allows at typ and fast.
-
+Static figures of the ramps: DNL 0.5 LSB at every corner (the ramp's own resolution), offset -0.007 / -0.032 /
+-0.021 LSB and gain error -0.115 / -0.016 / -0.012 LSB (typ / slow / fast). VREFP - VREFN at the end of amplify
+phases spreads by 2.05 / 1.72 / 2.85 mV over the ramp, a little over the 2 mV that the plan allows at typ and fast.
+`doc/datasheet_figures.md` has every printed figure of the run (`make datasheet`), and `doc/plots/` its plots
+(`make plots`): the ramp with DNL and INL, the transistor and model spectra, the offset histogram and the wake-up.
 The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/mdac1_layout.png` (MDAC1,
-283 x 519 um). The ramp and spectrum plots in `doc/plots/` are still those of the first cut's whole run; `make plots`
-renews them from the next whole run.
+283 x 519 um).
 
 ### Simulation time
 
-CPU time of single check runs with seven or eight runs at once on 8 cores: ramp 1737 s (slow) and 1884 s (fast) for
-14.4 us, sine 1798 s, sh_linearity 257 to 281 s, pd 232 s, power 249 s (commit 297dfb3); one offset sample about
-360 s at slow now that its ramp starts at 1.0 us and it stops after its step; the model bench about 3 to 4
-CPU-minutes a sample, most of it the S/H and MDAC1 deck, whose references start from zero. The rate is about 120
-CPU-s per simulated us, 2.3 times the first cut's: the converter has about 60 % more transistors (MDAC1 with offset
-storage, gate switches in every comparator, the extended clock phases) and takes smaller steps. KLU saves 1.17
-times on a transient (its deviation figure moved by 0.8 uV); a 5 ns maximum step with vntol = 1e-5 saved 1.10 times
-but moved the S/H deviation from 0.34 to 0.54 mV, so it is not used. The last whole run (commit fbddd94, without the
-model, the logic and the planted faults) took 6031 s of CI; this revision adds about 110 CPU-minutes of model runs,
-so its whole run is estimated at 105 to 120 minutes on 8 cores, over the 90-minute aim.
+The whole CI took 4653 s (78 minutes) on 8 cores, within the 90-minute aim. The drawn blocks' configurations ran
+beside the converter's and had both passed 12 minutes after the sign-off began (MDAC1 after 5); the converter's spec check took 4645 s. Minutes of
+each bench in that run, from its run folders (first to last file written, so wall time with the other runs
+sharing the cores):
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| offset | 60 | 277 | 5.5 |
+| model | 30 | 94 | 3.5 |
+| ramp (transistors, then the model on the same ramp) | 3 | 73 | 25.5 |
+| sine | 1 | 19 | 18.9 |
+| wakeup | 3 | 15 | 5.2 |
+| sh_linearity | 3 | 14 | 5.0 |
+| pd, power | 2 | 5 | 2.4 |
+| stability | 3 | 2.4 | 1.0 |
+| flow | 1 | 1.0 | 1.0 |
+| logic | 1 | under 0.1 | |
+
+About 500 run-minutes in all, 63 minutes on 8 cores; the rest is the sine run, which the specification's row
+order starts after the 30 model runs, so that it ran alone for its last 15 minutes. What made the difference
+against the earlier whole run (6243 s for the converter's check alone, and the whole CI stopped at
+the 120-minute limit while the S/H's configuration ran): trapezoidal integration in the converter decks (side by side on the offset deck at typ,
+one thread each: 410 to 242 CPU-s, the same codes and offset, within 33 uV at the input) and in the model's S/H
+and MDAC1 deck (1.9 times), and the drawn blocks' sign-off beside the converter's. TRTOL 20 with gear was as
+fast but stopped two of four check runs with "timestep too small"; every run of this whole run went through.
 
 ## Commands
 
@@ -166,6 +183,8 @@ of the specification's ranges, with what misses there.
 ## Open work
 
 `signoff/pending` lists every open item with its reason: the model's planted fault, which is built and shown at
-typ but not yet a sign-off fault because of its cost, and the blocks that miss a budget or a row at a crossing
-(MDAC1's gain error at fast, 1.08 V, 85 C, and MDAC1 and MDAC2 settling at 85 C). The review findings
+typ but not yet a sign-off fault because of its cost (about 12 more minutes of CI), the parts of the model that
+borrow instead of simulate (stage comparator offsets, MDAC3's own deck, separate finite-gain and settling terms),
+and the blocks that miss a budget or a row at a crossing (MDAC1's gain error at fast, 1.08 V, 85 C, MDAC1 and
+MDAC2 settling at 85 C) or have not been run there (the wake-up at ss, 1.08 V, 85 C). The review findings
 that are still open are marked so in `doc/design_review.rst`.

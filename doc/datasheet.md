@@ -74,23 +74,29 @@ real-number model with parameters from block simulations at the same corner; its
 
 The table of every printed figure, with its least, typical and greatest value over the corners and the mean and
 sigma of the mismatch runs, is generated from the last whole sign-off run into `doc/datasheet_figures.md`
-(`make datasheet`). The specification's limits and where each stands:
+(`make datasheet`). The specification's limits and where each stands, all from the whole `.ci/run` of commit
+f8d8f3a in a clean clone (SIGNOFF PASS; transistors with the S/H and MDAC1 extracted, unless the bench says model):
 
-| parameter | limit | bench | where |
-|---|---|---|---|
-| missing codes 1 to 62 | 0 | ramp (128 samples, 0.5 LSB steps) | every corner |
-| offset, abs(mean) + 3 sigma | <= 6 mV | offset (40 samples across +-1 LSB) | 20 mismatch samples at each corner |
-| S/H held-value deviation from a line | <= 1.5 mV | sh_linearity | every corner |
-| wake-up from power-down | <= 1000 ns | wakeup (DC input at +0.27 V and -0.33 V) | every corner |
-| power-down current | <= 5 uA | pd | fast |
-| active power at 10 MS/s | <= 2.5 mW | power | typ |
-| SNDR, near-Nyquist tone | >= 34 dB | sine (transistors, typ), model (10 samples a corner) | |
-| model against transistors, offset and gain | <= 0.25 LSB | ramp | every corner |
-| amplifier phase margin | >= 60 deg | stability | every corner |
-| CM loop phase margin | >= 45 deg | stability | every corner |
+| parameter | limit | result: slow / typ / fast | bench | where |
+|---|---|---|---|---|
+| missing codes 1 to 62 | 0 | 0 / 0 / 0 | ramp (128 samples, 0.5 LSB steps) | every corner |
+| DNL, INL | | DNL 0.5 LSB at every corner (the ramp's step); INL 0.56 / 0.47 / 0.50 LSB | ramp | every corner |
+| offset error, gain error (least squares) | | -0.032 / -0.007 / -0.021 LSB; -0.016 / -0.115 / -0.012 LSB | ramp | every corner |
+| offset, abs(mean) + 3 sigma | <= 6 mV | 2.96 / 3.52 / 3.69 mV (mean 0.13 / 0.13 / 0.00 mV, sigma 0.94 / 1.13 / 1.23 mV; the ramp steps by 0.64 mV) | offset (40 samples across +-1 LSB) | 20 mismatch samples at each corner |
+| S/H held-value deviation from a line | <= 1.5 mV | 0.273 / 0.343 / 0.327 mV | sh_linearity | every corner |
+| wake-up from power-down | <= 1000 ns | 910 / 907 / 906 ns (release just after an edge); 814 / 811 / 810 ns (release just before one) | wakeup (DC input at +0.27 V and -0.33 V) | every corner |
+| power-down current | <= 5 uA | 2.80 uA with CLK stopped, 3.02 uA with CLK running | pd | fast |
+| active power at 10 MS/s | <= 2.5 mW | 1.99 mW (1.66 mA) | power | typ |
+| SNDR, near-Nyquist tone, transistors | >= 34 dB | 36.41 dB, SFDR 45.7 dB, ENOB 5.75 (noiseless transient) | sine (128 samples) | typ |
+| SNDR, near-Nyquist tone, model | >= 34 dB | 34.82 to 37.69 / 35.12 to 37.69 / 35.78 to 37.53 dB (mean 36.77 / 37.00 / 36.97); SFDR 49.2 to 54.6 dB; ENOB 5.49 to 5.97; noise an estimate from .noise | model (1024 samples) | 10 mismatch samples at each corner |
+| model against transistors, offset and gain | <= 0.25 LSB | offset 0.033 / 0.008 / 0.022 LSB, gain 0.003 / 0.103 / 0.0001 LSB | ramp | every corner |
+| amplifier phase margin | >= 60 deg | worst 70.3 / 68.1 / 63.2 deg | stability | every corner |
+| CM loop phase margin | >= 45 deg | worst 56.1 / 60.9 / 63.9 deg | stability | every corner |
+| correction logic | 0 failures, 0 unknowns, slack >= 0, 0 violations | 0 failures over 1194 codes, 0 unknown outputs, setup 9.01 / 9.60 ns and hold 0.375 / 0.127 ns (slow / fast), 0 violations | logic, flow | once |
 
 What is not met is listed in `signoff/pending` with its best figure, and the README's results table names the
-run of each figure.
+run of each figure. The stretch goals are missed: wake-up 910 ns against 500 ns, and model SNDR 34.82 dB at worst
+against 36 dB (3 of the 30 samples below 36 dB).
 
 ## Area
 
@@ -108,4 +114,4 @@ The other blocks are not drawn yet.
 |---|---|
 | `doc/plots/sh_layout.png`, `doc/plots/mdac1_layout.png` | `make plots` (layout/plot.py on the drawn blocks) |
 | `doc/plots/correct_layout.png` | `make flow` |
-| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner |
+| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/model_spectrum.png` (model, typ sample 1), `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner; the plots now in `doc/plots/` are from the whole `.ci/run` of commit f8d8f3a |

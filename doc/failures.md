@@ -313,7 +313,8 @@ staircase spans +-33 mV. That still missed one comparator in 2 of the 30 model r
 ea78e2b (typ and slow sample 5: the lowest comparator's threshold sits 44 mV above its nominal, found once the
 staircase was wider). The deck now drives one staircase across the whole flash range (-0.356 to +0.356 V in 8 mV
 steps, 90 levels) and reads every comparator at every level, so each threshold is found within +-56 mV of its
-nominal at the cost of 60 ns more transient; check runs at typ and slow, samples 1 to 5: every threshold found.
+nominal at the cost of 60 ns more transient; check runs at typ and slow, samples 1 to 5, and all 30 model runs of
+the whole run of commit f8d8f3a: every threshold found.
 
 **The flow's timing script stopped with RCX-0004.** `adjust_rc` before `extract_parasitics` finds no design; it
 is called after extraction.
