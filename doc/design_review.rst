@@ -82,7 +82,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open: the whole run of commit fbddd94 took 6031 s in CI (over the 90-minute aim, within 120); the model bench adds about 110 CPU-minutes, and the offset ramp now starts at 1.0 us (README, simulation time)
+     - closed: the whole .ci/run of commit f8d8f3a in a clean clone took 4653 s, within the 90-minute aim, with every bench's minutes in the README (simulation time); trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck, and the drawn blocks' configurations run beside the converter's. The run before, of commit ea78e2b, had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser
