@@ -121,7 +121,8 @@ The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/
 
 ### Simulation time
 
-The whole CI took 4653 s (78 minutes) on 8 cores, within the 90-minute aim. The drawn blocks' configurations ran
+The whole CI took 4653 s (78 minutes) on 8 cores, within the 90-minute aim; a second whole `.ci/run` in a clean
+clone, of commit 5325270 (documents and the datasheet's generator changed), gave the same figures in 4832 s. The drawn blocks' configurations ran
 beside the converter's and had both passed 12 minutes after the sign-off began (MDAC1 after 5); the converter's spec check took 4645 s. Minutes of
 each bench in that run, from its run folders (first to last file written, so wall time with the other runs
 sharing the cores):
