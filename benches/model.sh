@@ -2,9 +2,8 @@
 # Real-number model at the corner and mismatch sample: the block decks model_*.sp run with the cells' netlists
 # and models from the sign-off header, their points become the model's parameters, and the model converts a
 # near-Nyquist tone through the correction logic (sine, its codes kept in model_codes.txt), or the transistor
-# ramp record ramp.txt of the same run
-# folder, for the model's offset and gain against the transistors' (ramp). The model's noise is seeded from
-# SIGNOFF_SEED. Usage: model.sh [sine|ramp]
+# ramp record ramp.txt of the same run folder, for the model's offset and gain against the transistors' (ramp).
+# The model's noise is seeded from SIGNOFF_SEED. Usage: model.sh [sine|ramp]
 set -euo pipefail
 root=$(pwd)
 mode=${1:-sine}

@@ -15,7 +15,7 @@ vgnd vss 0 0
 * MDAC3 output: OTA in closed loop at the end of p1, ~200 Ohm at the strobe edge, with 250 fF per side of
 * wiring, feedback and sampling caps. One staircase serves all seven comparators, strobed together at every
 * level: level 0 (-0.4 V) leaves every comparator low, then 90 levels 8 mV apart from -0.356 V to +0.356 V, so
-* that each threshold is found within +-56 mV of its nominal; each level is applied 3 ns before its strobe.
+* that each threshold is found within +-56 mV of its nominal; each level is applied about 4 ns before its strobe.
 * The PWL lines are written by benches/stairs.py.
 vlvl lvl 0 pwl
 + 0.0n -0.400 7.0n -0.400 7.2n -0.356 17.0n -0.356 17.2n -0.348 27.0n -0.348 27.2n -0.340 37.0n -0.340

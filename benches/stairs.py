@@ -1,8 +1,8 @@
 """Writes the flash block deck's input staircase (benches/model_flash.sp) to standard output.
 
 One staircase across the whole flash range serves all seven comparators, which are strobed together at every
-level: level 0 (-0.4 V) leaves every comparator low; then levels STEP apart from FIRST to LAST, each applied
-3 ns before its strobe (strobes every 10 ns from 1 ns), as a PWL on the differential level node `lvl`.
+level: level 0 (-0.4 V) leaves every comparator low; then LEVELS levels STEP apart from FIRST, each applied about
+4 ns before its strobe (strobes every 10 ns from 1 ns), as a PWL on the differential level node `lvl`.
 Usage: python3 benches/stairs.py > lines   (then paste them under the deck's comment that names this script)
 """
 import sys

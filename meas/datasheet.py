@@ -2,8 +2,9 @@
 
 Usage: python3 -m meas.datasheet RUN_FOLDER OUTPUT [LABEL]. RUN_FOLDER is build/signoff/NAME of a whole run (or
 build/signoff/NAME.sim.BENCH of a `signoff sim`); each run of a bench keeps its printed `name = number` lines in
-spec/BENCH/CORNER[_sample_K]/run.log and post.log, or command.log for a bench that runs a command. The table gives, for every printed figure, its least, typical
-and greatest value over the corners, and for mismatch runs the mean and sigma over the samples.
+spec/BENCH/CORNER[_sample_K]/run.log and post.log, or command.log for a bench that runs a command. The table
+gives, for every printed figure, its least, typical and greatest value over the corners, and for mismatch runs the
+mean and sigma over the samples.
 """
 
 import re
@@ -78,7 +79,7 @@ def table(found, label):
                      f"{high:.4g} ({where_high}) | {runs} |")
     # several values of one run (a bench's loops, say) are not a spread over mismatch samples
     spread = [(key, c, vs) for key, corners in sorted(found.items()) for c, vs in sorted(corners.items())
-              if (*key, c) in getattr(found, "sampled", ()) and len(vs) > 2]
+              if (*key, c) in found.sampled and len(vs) > 2]
     if spread:
         lines += ["", "Mismatch samples:", "", "| bench | figure | corner | samples | mean | sigma | abs(mean) + 3 sigma |",
                   "|---|---|---|---|---|---|---|"]

@@ -125,7 +125,7 @@ The whole CI took 4653 s (78 minutes) on 8 cores, within the 90-minute aim; a se
 clone, of commit 5325270 (documents and the datasheet's generator changed), gave the same figures in 4832 s. The drawn blocks' configurations ran
 beside the converter's and had both passed 12 minutes after the sign-off began (MDAC1 after 5); the converter's spec check took 4645 s. Minutes of
 each bench in that run, from its run folders (first to last file written, so wall time with the other runs
-sharing the cores):
+sharing the cores); its report.json gives the spec check's time as a whole (4645 s) and no time for each bench:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
