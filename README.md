@@ -34,7 +34,8 @@ degenerated loads and a small pair, so its offset reaches the input divided by 4
 
 Each comparator strobes on an early phase, when the stage it reads has just been sampled by the next one, and the
 stage it reads stays in amplify for an RC extension of 3 to 5.5 ns more, so that every decision is complete at
-least 2 ns before its input moves. While deciding, a comparator holds its four gates on switches and local caps,
+least 2 ns before its input moves (`clkgen_block.sp` and the comparator bench at the three corners, schematic,
+`make blocks`; figures in `doc/blocks.md`). While deciding, a comparator holds its four gates on switches and local caps,
 so the reference taps see only the switches' charge. Each decision leaves on its own SR latch and is registered by
 the correction logic half a cycle after it is made. The logic adds the overlapping bits, so a stage decision may
 be wrong by up to +-0.1 V without a code error.
@@ -65,7 +66,8 @@ through the kit's stock OpenROAD flow (`flow/run.sh`).
 
 The sampling instant is the falling CLK edge. D for that sample appears on the third rising CLK edge after it and
 stays for one period. After a PD release, VALID rises eight CKO rising edges after RUN (about 900 ns after the
-release at 10 MHz), and every code shown under VALID is within 1 LSB of its settled value in the wake-up bench.
+release at 10 MHz), and every code shown under VALID is within 1 LSB of its settled value in the wake-up bench
+(every corner of the whole run named under Results).
 
 In power-down the OTAs, comparators, clock drivers and reference amplifiers are cut, VREFP and VREFN are clamped to
 VSS, and only the bias diode (the 1 uA of IBIAS) and leakage remain. After release, init holds every OTA off with
