@@ -34,8 +34,8 @@ degenerated loads and a small pair, so its offset reaches the input divided by 4
 
 Each comparator strobes on an early phase, when the stage it reads has just been sampled by the next one, and the
 stage it reads stays in amplify for an RC extension of 3 to 5.5 ns more, so that every decision is complete at
-least 2 ns before its input moves (`clkgen_block.sp` and the comparator bench at the three corners, schematic,
-`make blocks`; figures in `doc/blocks.md`). While deciding, a comparator holds its four gates on switches and local caps,
+least 2 ns before its input moves (design runs of `clkgen_block.sp` at the three corners, schematic;
+figures in `doc/blocks.md`). While deciding, a comparator holds its four gates on switches and local caps,
 so the reference taps see only the switches' charge. Each decision leaves on its own SR latch and is registered by
 the correction logic half a cycle after it is made. The logic adds the overlapping bits, so a stage decision may
 be wrong by up to +-0.1 V without a code error.
