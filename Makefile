@@ -95,20 +95,27 @@ datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ (the converter, and each drawn block of kind analog): the converter runs in the
-# foreground; the drawn blocks' configurations run beside it on two cores each, their output in
-# build/signoff-NAME.log and printed whole once they end, so that they fill the cores that the converter's last
-# long runs leave idle. Any configuration that fails fails the target.
+# every configuration in signoff/ (the converter, and each drawn block of kind analog). The converter runs in the
+# foreground. Its last long run is the coherent sine (its row comes after the model's 30 runs), which runs on one
+# core while the others empty; the drawn blocks' configurations start once that run has started (its run.log
+# appears), or once the converter's run has ended, and run on two cores each at the lowest priority (nice 19), so
+# that they take cores only as the converter's last runs leave them. Their output goes to
+# build/signoff-NAME.log, printed whole once they end. Started at once, they took cores from the converter's
+# offset runs and delayed the sine. Any configuration that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := $(filter-out signoff/safpipe6.toml,$(CONFIGS))
+TAIL_RUN := build/signoff/safpipe6/spec/sine/typ/run.log
 signoff: all
-	@mkdir -p build; pids=""; \
-	for config in $(BESIDE); do \
-	    signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	echo "signoff run signoff/safpipe6.toml (beside it: $(BESIDE))"; \
+	@mkdir -p build; rm -rf build/signoff/safpipe6 build/signoff-safpipe6.ended; \
+	( while [ ! -e $(TAIL_RUN) ] && [ ! -e build/signoff-safpipe6.ended ]; do sleep 10; done; \
+	  echo "signoff: starting $(BESIDE) beside the converter's sine run"; pids=""; \
+	  for config in $(BESIDE); do \
+	      nice -n 19 signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status ) & beside=$$!; \
+	echo "signoff run signoff/safpipe6.toml (then, from its sine run on: $(BESIDE))"; \
 	status=0; signoff run signoff/safpipe6.toml || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	touch build/signoff-safpipe6.ended; wait $$beside || status=1; \
 	for config in $(BESIDE); do echo "signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 

@@ -155,7 +155,7 @@ fast but stopped two of four check runs with "timestep too small"; every run of 
 | command | what it does |
 |---|---|
 | `make typ` | builds the netlists, the drawn blocks' layouts and the co-simulated logic, digitises a ramp and a coherent sine at the typical corner (`signoff sim`, about 30 minutes), and writes `build/ramp.png` (codes with DNL and INL) and `build/sine_spectrum.png` |
-| `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`: the converter in the foreground, the drawn S/H and MDAC1 beside it on two cores each (their output printed once they end), then prints `signoff/pending` |
+| `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`: the converter in the foreground, the drawn S/H and MDAC1 from the start of the converter's sine run on, on two cores each at the lowest priority (their output printed once they end), then prints `signoff/pending` |
 | `make pytest` | the measurement tests alone |
 | `make logic` | the correction logic's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the correction logic through the kit's stock OpenROAD flow, timed at slow and fast, and its plot |
