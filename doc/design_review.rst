@@ -82,7 +82,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - closed: the whole .ci/run of commit f8d8f3a in a clean clone took 4653 s, within the 90-minute aim, with every bench's minutes in the README (simulation time); trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck, and the drawn blocks' configurations run beside the converter's. The run before, of commit ea78e2b, had passed the 120-minute limit
+     - open, at the aim: the whole .ci/run of commit f038e84 in a clean clone took 4729 s here, with both planted faults of the converter's configuration and every bench's minutes in the README (simulation time); the landing CI of commit a353ec4 took 5529 s against 4832 s here for the same circuits, so this run would take about 90 minutes there. Trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck; the drawn blocks' configurations start with the converter's sine run at the lowest priority; the model's fault is judged on its three runs without mismatch. Settings tried and dropped are in the failures note (fourth cut). The run of commit ea78e2b had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser
@@ -224,7 +224,7 @@ Review of the first cut
      - serious
      - A run that stops fails its row; the node and cause of each stop are found and mended.
      - every sample and corner of the whole run
-     - closed: every run of the whole .ci/run of commit f8d8f3a (60 offset samples, 30 model runs, every corner of every bench) gave its figures and none stopped in ngspice; the runs of the earlier whole run of commit ea78e2b on gear read before 15:00 had not stopped either
+     - closed: every run of the whole .ci/run of commit f8d8f3a (60 offset samples, 30 model runs, every corner of every bench) gave its figures and none stopped in ngspice, nor did any run of the whole .ci/run of commit f038e84; the runs of the earlier whole run of commit ea78e2b on gear read before 15:00 had not stopped either
    * - R24
      - Documents claimed more than was run.
      - serious

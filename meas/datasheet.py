@@ -23,11 +23,12 @@ class DatasheetError(Exception):
 
 
 class Figures(dict):
-    """{(bench, figure): {corner: [values]}}, with `sampled` the (bench, figure, corner) read from mismatch runs."""
+    """{(bench, figure): {corner: [values]}} over every run, with `samples` {(bench, figure, corner): [values]} of the
+    mismatch runs alone (a bench can also run without mismatch at the same corner, for another row)."""
 
     def __init__(self):
         super().__init__()
-        self.sampled = set()
+        self.samples = {}
 
 
 def unit(name):
@@ -57,7 +58,7 @@ def figures(folder):
                 if hit:
                     found.setdefault((bench, hit.group(1)), {}).setdefault(corner, []).append(float(hit.group(2)))
                     if match.group(2):
-                        found.sampled.add((bench, hit.group(1), corner))
+                        found.samples.setdefault((bench, hit.group(1), corner), []).append(float(hit.group(2)))
     if not found:
         raise DatasheetError(f"no printed figure under {spec}")
     return found
@@ -78,8 +79,7 @@ def table(found, label):
         lines.append(f"| {bench} | {name} | {unit(name)} | {low:.4g} ({where_low}) | {typ_text} | "
                      f"{high:.4g} ({where_high}) | {runs} |")
     # several values of one run (a bench's loops, say) are not a spread over mismatch samples
-    spread = [(key, c, vs) for key, corners in sorted(found.items()) for c, vs in sorted(corners.items())
-              if (*key, c) in found.sampled and len(vs) > 2]
+    spread = [((bench, name), c, vs) for (bench, name, c), vs in sorted(found.samples.items()) if len(vs) > 2]
     if spread:
         lines += ["", "Mismatch samples:", "", "| bench | figure | corner | samples | mean | sigma | abs(mean) + 3 sigma |",
                   "|---|---|---|---|---|---|---|"]

@@ -35,6 +35,14 @@ def test_several_values_of_one_run_are_not_samples(tmp_path):
     assert "Mismatch samples" not in text
 
 
+def test_a_run_without_mismatch_beside_the_samples_is_not_a_sample(tmp_path):
+    runs = {("model", f"typ_sample_{k}", "command.log"): f"sndr_db = {v}\n" for k, v in enumerate((36, 38, 37), 1)}
+    runs[("model", "typ", "command.log")] = "sndr_db = 20\n"
+    text = datasheet.table(datasheet.figures(run_folder(tmp_path, runs)), "x")
+    assert "| model | sndr_db | dB | 20 (typ) |" in text
+    assert "| model | sndr_db | typ | 3 | 37 | 1 | 40 |" in text
+
+
 def test_negative_mean(tmp_path):
     folder = run_folder(tmp_path, {("offset", f"slow_sample_{k}", "post.log"): f"offset_mv = {v}\n"
                                    for k, v in enumerate((-1, -3, -2), 1)})

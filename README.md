@@ -79,8 +79,10 @@ outputs at 0.17 V and stayed there (`doc/failures.md`).
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of commit f8d8f3a in a clean clone with an empty HOME (started
-19:26 on 2026-12-23, CI wall time 4653 s, exit 0): SIGNOFF PASS for safpipe6, mdac1 and sh. The S/H and MDAC1 are
+Every figure below comes from the whole `.ci/run` of commit f038e84 in a clean clone with an empty HOME (started
+00:47 on 2026-12-24, CI wall time 4729 s, exit 0): SIGNOFF PASS for safpipe6 (both planted faults caught), mdac1
+and sh. The figures of its report equal, to the last printed digit, those of the whole runs of commits f8d8f3a and
+5325270 on the same circuits; the row sndr_nominal is new. The S/H and MDAC1 are
 simulated from their extracted layouts, every other block from its schematic with estimated wire loads, and the
 correction logic is co-simulated in Icarus. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
 passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are silent in ngspice, so SNDR on transistors
@@ -105,6 +107,7 @@ the earlier whole run on gear (commit ea78e2b) are beside them where they differ
 | S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.024 to 0.086 mV (0.086 at slow); both planted faults caught (phases swapped: 4.4 to 5.3 mV; a unit drawn as a dummy: LVS) | sh_block | met (SIGNOFF PASS) |
 | MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.210 to -0.216 % (-0.216 at fast) | mdac1_residue | met (SIGNOFF PASS) |
 | SNDR, model (sndr) | >= 34 dB | 35.12 to 37.69 / 34.82 to 37.69 / 35.78 to 37.53 dB (typ / slow / fast, 10 samples each); 2 % margin at slow sample 5 | model | met |
+| SNDR, model, no mismatch (sndr_nominal, the project's row) | >= 34 dB | 36.95 / 36.87 / 37.00 dB (typ / slow / fast); with MDAC2 and MDAC3 given one feedback unit a side (the planted fault) 19.16 / 19.31 / 19.08 dB, caught | model | met |
 | SNDR, model, stretch | >= 36 dB | 3 of the 30 samples below 36 dB (sample 5 at each corner) | model | missed (stretch) |
 | model against transistors, offset and gain | <= 0.25 LSB | offset 0.008 / 0.033 / 0.022 LSB, gain 0.103 / 0.003 / 0.0001 LSB (typ / slow / fast) | ramp | met |
 | correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic | met |
@@ -123,32 +126,37 @@ The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/
 
 ### Simulation time
 
-The whole CI took 4653 s (78 minutes) on 8 cores, within the 90-minute aim; a second whole `.ci/run` in a clean
-clone, of commit 5325270 (documents and the datasheet's generator changed), gave the same figures in 4832 s. The drawn blocks' configurations ran
-beside the converter's and had both passed 12 minutes after the sign-off began (MDAC1 after 5); the converter's spec check took 4645 s. Minutes of
-each bench in that run, from its run folders (first to last file written, so wall time with the other runs
-sharing the cores); its report.json gives the spec check's time as a whole (4645 s) and no time for each bench:
+The whole CI of commit f038e84 took 4729 s (79 minutes) on 8 cores here: the converter's spec check 4541 s, its
+two planted faults 182 s. The same circuits' CI took 4832 s here (commit 5325270) and 5529 s on the landing
+machine, 1.14 times as long; at that ratio this run would take about 90 minutes there, at the aim, so CI time
+stays an open risk (`doc/failures.md`, fourth cut). Minutes of each bench in this run, from its run folders
+(from the birth of each run's log to its last write, so wall time with the other runs sharing the cores); the
+run's report.json gives the spec check's time as a whole and no time for each bench:
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| offset | 60 | 277 | 5.5 |
-| model | 30 | 94 | 3.5 |
-| ramp (transistors, then the model on the same ramp) | 3 | 73 | 25.5 |
-| sine | 1 | 19 | 18.9 |
-| wakeup | 3 | 15 | 5.2 |
-| sh_linearity | 3 | 14 | 5.0 |
-| pd, power | 2 | 5 | 2.4 |
-| stability | 3 | 2.4 | 1.0 |
-| flow | 1 | 1.0 | 1.0 |
+| offset | 60 | 258 | 5.4 |
+| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 115 | 3.8 |
+| ramp (transistors, then the model on the same ramp) | 3 | 65 | 22.5 |
+| sine | 1 | 19 | 19.0 |
+| wakeup | 3 | 16 | 5.6 |
+| sh_linearity | 3 | 15 | 5.5 |
+| pd, power | 2 | 6 | 3.0 |
+| stability | 3 | 2.6 | 1.1 |
+| flow | 1 | 1.3 | 1.3 |
 | logic | 1 | under 0.1 | |
 
-About 500 run-minutes in all, 63 minutes on 8 cores; the rest is the sine run, which the specification's row
-order starts after the 30 model runs, so that it ran alone for its last 15 minutes. What made the difference
-against the earlier whole run (6243 s for the converter's check alone, and the whole CI stopped at
-the 120-minute limit while the S/H's configuration ran): trapezoidal integration in the converter decks (side by side on the offset deck at typ,
-one thread each: 410 to 242 CPU-s, the same codes and offset, within 33 uV at the input) and in the model's S/H
-and MDAC1 deck (1.9 times), and the drawn blocks' sign-off beside the converter's. TRTOL 20 with gear was as
-fast but stopped two of four check runs with "timestep too small"; every run of this whole run went through.
+About 500 run-minutes in all. The sine run, the longest, starts only after the 30 model runs (the
+specification's row order), here at 56.7 minutes, and ran alone for most of its 19 minutes; the drawn blocks'
+configurations (about 15 minutes on two cores each) now start with it, at the lowest priority, in the cores that it
+leaves idle, and the three model runs without mismatch, the project's row, run there too. Started at once, as in
+the run of commit 5325270, the drawn blocks' configurations had put the sine's start back to 58.4 minutes. The
+model's planted fault is judged on those three runs (181 s); on the 30-sample sndr row its rerun would take about
+13 minutes. Integration and tolerance settings that were tried and dropped, because they stopped runs or moved
+figures, are in `doc/failures.md`. The converter decks and the model's S/H and MDAC1 deck use trapezoidal
+integration (side by side on the offset deck at typ, one thread each: 410 to 242 CPU-s against gear, the same codes
+and offset, within 33 uV at the input; the whole CI of commit ea78e2b, on gear, had stopped at its 120-minute
+limit). Every run of this whole run went through.
 
 ## Commands
 
@@ -185,9 +193,9 @@ of the specification's ranges, with what misses there.
 
 ## Open work
 
-`signoff/pending` lists every open item with its reason: the model's planted fault, which is built and shown at
-typ but not yet a sign-off fault because of its cost (about 12 more minutes of CI), the parts of the model that
-borrow instead of simulate (stage comparator offsets, MDAC3's own deck, separate finite-gain and settling terms),
-and the blocks that miss a budget or a row at a crossing (MDAC1's gain error at fast, 1.08 V, 85 C, MDAC1 and
-MDAC2 settling at 85 C) or have not been run there (the wake-up at ss, 1.08 V, 85 C). The review findings
-that are still open are marked so in `doc/design_review.rst`.
+`signoff/pending` lists every open item with its reason: the parts of the model that borrow instead of simulate
+(stage comparator offsets, MDAC3's own deck, separate finite-gain and settling terms), and the blocks that miss a
+budget or a row at a crossing (MDAC1's gain error at fast, 1.08 V, 85 C, MDAC1 and MDAC2 settling at 85 C) or have
+not been run there (the wake-up at ss, 1.08 V, 85 C). The review findings that are still open are marked so in
+`doc/design_review.rst`. CI time is at the 90-minute aim on the landing machine by the ratio seen so far (see
+Simulation time).

@@ -75,7 +75,8 @@ real-number model with parameters from block simulations at the same corner; its
 The table of every printed figure, with its least, typical and greatest value over the corners and the mean and
 sigma of the mismatch runs, is generated from the last whole sign-off run into `doc/datasheet_figures.md`
 (`make datasheet`). The specification's limits and where each stands, all from the whole `.ci/run` of commit
-f8d8f3a in a clean clone (SIGNOFF PASS; transistors with the S/H and MDAC1 extracted, unless the bench says model):
+f038e84 in a clean clone (SIGNOFF PASS; transistors with the S/H and MDAC1 extracted, unless the bench says model;
+its figures equal those of the earlier whole run of commit f8d8f3a):
 
 | parameter | limit | result: slow / typ / fast | bench | where |
 |---|---|---|---|---|
@@ -89,6 +90,7 @@ f8d8f3a in a clean clone (SIGNOFF PASS; transistors with the S/H and MDAC1 extra
 | active power at 10 MS/s | <= 2.5 mW | 1.99 mW (1.66 mA) | power | typ |
 | SNDR, near-Nyquist tone, transistors | >= 34 dB | 36.41 dB, SFDR 45.7 dB, ENOB 5.75 (noiseless transient) | sine (128 samples) | typ |
 | SNDR, near-Nyquist tone, model | >= 34 dB | 34.82 to 37.69 / 35.12 to 37.69 / 35.78 to 37.53 dB (mean 36.77 / 37.00 / 36.97); SFDR 49.2 to 54.6 dB; ENOB 5.49 to 5.97; noise an estimate from .noise | model (1024 samples) | 10 mismatch samples at each corner |
+| SNDR, model, without mismatch | >= 34 dB (the project's row) | 36.87 / 36.95 / 37.00 dB | model | every corner |
 | model against transistors, offset and gain | <= 0.25 LSB | offset 0.033 / 0.008 / 0.022 LSB, gain 0.003 / 0.103 / 0.0001 LSB | ramp | every corner |
 | amplifier phase margin | >= 60 deg | worst 70.3 / 68.1 / 63.2 deg | stability | every corner |
 | CM loop phase margin | >= 45 deg | worst 56.1 / 60.9 / 63.9 deg | stability | every corner |
@@ -114,4 +116,4 @@ The other blocks are not drawn yet.
 |---|---|
 | `doc/plots/sh_layout.png`, `doc/plots/mdac1_layout.png` | `make plots` (layout/plot.py on the drawn blocks) |
 | `doc/plots/correct_layout.png` | `make flow` |
-| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/model_spectrum.png` (model, typ sample 1), `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner; the plots now in `doc/plots/` are from the whole `.ci/run` of commit f8d8f3a |
+| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/model_spectrum.png` (model, typ sample 1), `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner; the plots now in `doc/plots/` are from the whole `.ci/run` of commit f038e84 (the same files as from that of f8d8f3a) |

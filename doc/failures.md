@@ -335,12 +335,49 @@ times faster, within 33 uV at the input, every check run through. Fix: trapezoid
 decks and the model's S/H and MDAC1 deck, and the drawn blocks' configurations run beside the converter's on two
 cores each.
 
+## Fourth cut: CI time on the landing machine
+
+**The landing CI took 5529 s, past the 90-minute aim**, for the 4832 s that the same circuits took in a clean clone
+here. Cause, read from the run folders' file times of the whole run of commit 5325270: the sine run, the longest
+single run (about 20 minutes), is started only after the 30 model runs (the specification's row order), at 58
+minutes, and runs alone at the end for most of its time, while the drawn blocks' configurations ran beside the
+converter's from the start, up to 12 processes on 8 cores for 12 minutes, and so put the sine's start back by an
+estimated 5 minutes. The model's planted fault, judged on the 30-sample sndr row, would add about 13 minutes after the
+spec check. Attempts that were measured and dropped (side by side, one thread each, on the offset deck at typ
+unless named):
+- RELTOL 2e-3 in place of 1e-3: 1.48 times faster with the same codes on typ sample 1, but typ sample 2 stopped
+  with "timestep too small" at 702 ns; on the ramp at slow the INL moved from 0.561 to 0.536 LSB and on the sine
+  at typ 5 of 128 codes moved (SNDR 36.405 to 36.411 dB, SFDR 45.7 to 46.9 dB). RELTOL 3e-3 moved 9 codes of the
+  sine (35.48 dB); 5e-3 stopped the sine with "timestep too small". RELTOL 1.5e-3: 1.15 times, same codes on
+  samples 1 and 2. The model's decks at 2e-3 moved SNDR by up to 0.026 dB (typ samples 1 and 2); their time was not
+  compared side by side.
+- CHGTOL 1e-13: 2.5 times faster, but the codes ran 30 to 31 with no mid-scale step (wrong).
+- XSPICE TRTOL 10 (xtrtol): 1.19 times, the same codes on sample 1 (not pursued: gear with TRTOL 20 had stopped runs). A 5 ns maximum step: no faster (226 against 225 CPU-s); 10 ns: codes ran
+  30 to 31 (wrong).
+- Starting from the operating point instead of from zero: the operating point finds init high and VREFP at
+  0.23 V (with boost high, refamp A reads the capacitive divider sd, which has no DC level), needs gmin stepping, and the run was slower over the same
+  1.5 us (121 against 97 CPU-s).
+- The offset ramp from 0.6 us instead of 1.0 us (0.4 us less pre-roll, 12 %): the same offsets on the four samples
+  that were run, but their first samples, taken before full accuracy, read 31 where the settled converter reads 30.
+- The model's flash staircase strobed every 6 ns instead of 10 ns: 23 % faster, but one threshold of typ sample 1
+  moved by one step (-0.200 to -0.192 V).
+Fix: the drawn blocks' configurations start once the converter's sine run has started, at the lowest priority,
+so that they run in the cores that the sine leaves idle; and the model's fault is judged on a project row of the
+model's SNDR without mismatch at each corner (three runs, started after the sine), where a check run (`signoff sim`
+on a patched copy of commit f038e84) also shows the 30-sample row failing (samples 1 and 2 at each corner: 19.04 to
+19.27 dB). Every deck keeps its figures. Result, the whole `.ci/run` of commit f038e84 in a clean clone: 4729 s here
+(spec check 4541 s, the two planted faults 182 s), the sine started at 56.7 minutes and ran 19 minutes, every figure
+as in the run of commit 5325270. Still open: at the landing machine's ratio seen so far (5529 against 4832 s) that
+is about 90 minutes there, at the aim and not under it. What is left to try: a faster wake-up (the converter reaches full
+accuracy about 0.9 us after release, and every converter deck starts with that pre-roll of 1 us or more), or fewer
+devices in the clock generator (190) and the flash (217).
+
 ## Open failures
 
 **The first code after init is wrong.** When init lets the S/H and MDAC1 amplifiers go, their output CM overshoots
 by 0.19 V (typ) to 0.28 V (fast) for a cycle, so the first code from a sample taken after init is wrong at typ and
 fast. VALID's count covers it, with one cycle of margin.
 
-**Timestep too small.** The first cut lost 4 of 60 offset runs and the slow sh_linearity run this way. No check run
-of this revision has stopped in ngspice so far (the sh_linearity runs at slow and fast, and the offset samples run
-so far), but the 60 offset samples of a whole run have not all been run.
+**Timestep too small.** The first cut lost 4 of 60 offset runs and the slow sh_linearity run this way. No run of
+the whole runs of commits f8d8f3a, 5325270 and f038e84 has stopped in ngspice, but looser tolerances bring it back
+(RELTOL 2e-3 stopped offset sample 2 at typ, see the fourth cut): the circuit converges with little to spare.
