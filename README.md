@@ -148,9 +148,9 @@ run's report.json gives the spec check's time as a whole and no time for each be
 
 About 500 run-minutes in all. The sine run, the longest, starts only after the 30 model runs (the
 specification's row order), here at 56.7 minutes, and ran alone for most of its 19 minutes; the drawn blocks'
-configurations (about 15 minutes on two cores each) now start with it, at the lowest priority, in the cores that it
-leaves idle, and the three model runs without mismatch, the project's row, run there too. Started at once, as in
-the run of commit 5325270, the drawn blocks' configurations had put the sine's start back to 58.4 minutes. The
+configurations (up to 15 minutes on two cores each) now start with it, at the lowest priority, in the cores that it
+leaves idle, and the three model runs without mismatch, the project's row, run there too. In the run of commit
+5325270, where they started at once with the converter's, the sine started at 58.4 minutes. The
 model's planted fault is judged on those three runs (181 s); on the 30-sample sndr row its rerun would take about
 13 minutes. Integration and tolerance settings that were tried and dropped, because they stopped runs or moved
 figures, are in `doc/failures.md`. The converter decks and the model's S/H and MDAC1 deck use trapezoidal

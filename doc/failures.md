@@ -341,8 +341,7 @@ cores each.
 here. Cause, read from the run folders' file times of the whole run of commit 5325270: the sine run, the longest
 single run (about 20 minutes), is started only after the 30 model runs (the specification's row order), at 58
 minutes, and runs alone at the end for most of its time, while the drawn blocks' configurations ran beside the
-converter's from the start, up to 12 processes on 8 cores for 12 minutes, and so put the sine's start back by an
-estimated 5 minutes. The model's planted fault, judged on the 30-sample sndr row, would add about 13 minutes after the
+converter's from the start, up to 12 processes on 8 cores for 12 minutes. The model's planted fault, judged on the 30-sample sndr row, would add about 13 minutes after the
 spec check. Attempts that were measured and dropped (side by side, one thread each, on the offset deck at typ
 unless named):
 - RELTOL 2e-3 in place of 1e-3: 1.48 times faster with the same codes on typ sample 1, but typ sample 2 stopped
@@ -366,7 +365,7 @@ so that they run in the cores that the sine leaves idle; and the model's fault i
 model's SNDR without mismatch at each corner (three runs, started after the sine), where a check run (`signoff sim`
 on a patched copy of commit f038e84) also shows the 30-sample row failing (samples 1 and 2 at each corner: 19.04 to
 19.27 dB). Every deck keeps its figures. Result, the whole `.ci/run` of commit f038e84 in a clean clone: 4729 s here
-(spec check 4541 s, the two planted faults 182 s), the sine started at 56.7 minutes and ran 19 minutes, every figure
+(spec check 4541 s, the two planted faults 182 s), the sine started at 56.7 minutes (58.4 before) and ran 19 minutes, every figure
 as in the run of commit 5325270. Still open: at the landing machine's ratio seen so far (5529 against 4832 s) that
 is about 90 minutes there, at the aim and not under it. What is left to try: a faster wake-up (the converter reaches full
 accuracy about 0.9 us after release, and every converter deck starts with that pre-roll of 1 us or more), or fewer
