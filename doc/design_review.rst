@@ -82,7 +82,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open, at the aim: the whole .ci/run of commit f038e84 in a clean clone took 4729 s here, with both planted faults of the converter's configuration and every bench's minutes in the README (simulation time); the landing CI of commit a353ec4 took 5529 s against 4832 s here for the same circuits, so this run would take about 90 minutes there. Trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck; the drawn blocks' configurations start with the converter's sine run at the lowest priority; the model's fault is judged on its three runs without mismatch. Settings tried and dropped are in the failures note (fourth cut). The run of commit ea78e2b had passed the 120-minute limit
+     - open, at the aim: the whole .ci/run of commit f038e84 in a clean clone took 4729 s here, with both planted faults of the converter's configuration and every bench's minutes in the README (simulation time); the landing CI of commit a353ec4 took 5529 s against 4832 s here for the same circuits, so this run would take about 90 minutes there; a second whole run, of commit 36f6c44, took 4451 s here with the same figures. Trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck; the drawn blocks' configurations start with the converter's sine run at the lowest priority; the model's fault is judged on its three runs without mismatch. Settings tried and dropped are in the failures note (fourth cut). The run of commit ea78e2b had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser

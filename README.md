@@ -129,7 +129,9 @@ The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/
 The whole CI of commit f038e84 took 4729 s (79 minutes) on 8 cores here: the converter's spec check 4541 s, its
 two planted faults 182 s. The same circuits' CI took 4832 s here (commit 5325270) and 5529 s on the landing
 machine, 1.14 times as long; at that ratio this run would take about 90 minutes there, at the aim, so CI time
-stays an open risk (`doc/failures.md`, fourth cut). Minutes of each bench in this run, from its run folders
+stays an open risk (`doc/failures.md`, fourth cut). A second whole `.ci/run` in a clean clone, of commit 36f6c44
+(documents and the datasheet's table generator changed), gave the same figures in 4451 s (spec check 4230 s, faults
+215 s; the sine started at 52.7 minutes), which shows how much the same run varies here. Minutes of each bench in this run, from its run folders
 (from the birth of each run's log to its last write, so wall time with the other runs sharing the cores); the
 run's report.json gives the spec check's time as a whole and no time for each bench:
 

@@ -366,7 +366,8 @@ model's SNDR without mismatch at each corner (three runs, started after the sine
 on a patched copy of commit f038e84) also shows the 30-sample row failing (samples 1 and 2 at each corner: 19.04 to
 19.27 dB). Every deck keeps its figures. Result, the whole `.ci/run` of commit f038e84 in a clean clone: 4729 s here
 (spec check 4541 s, the two planted faults 182 s), the sine started at 56.7 minutes (58.4 before) and ran 19 minutes, every figure
-as in the run of commit 5325270. Still open: at the landing machine's ratio seen so far (5529 against 4832 s) that
+as in the run of commit 5325270; a second whole run, of commit 36f6c44 (documents changed), took 4451 s with the
+same figures. Still open: at the landing machine's ratio seen so far (5529 against 4832 s) that
 is about 90 minutes there, at the aim and not under it. What is left to try: a faster wake-up (the converter reaches full
 accuracy about 0.9 us after release, and every converter deck starts with that pre-roll of 1 us or more), or fewer
 devices in the clock generator (190) and the flash (217).
