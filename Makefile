@@ -100,8 +100,8 @@ pytest:
 # core while the others empty; the drawn blocks' configurations start once that run has started (its run.log
 # appears), or once the converter's run has ended, and run on two cores each at the lowest priority (nice 19), so
 # that they take cores only as the converter's last runs leave them. Their output goes to
-# build/signoff-NAME.log, printed whole once they end. Started at once, they took cores from the converter's
-# offset runs and delayed the sine. Any configuration that fails fails the target.
+# build/signoff-NAME.log, printed whole once they end. Started at once with the converter's, they shared its cores
+# and the sine started at 58.4 minutes, against 56.7 this way. Any configuration that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := $(filter-out signoff/safpipe6.toml,$(CONFIGS))
 TAIL_RUN := build/signoff/safpipe6/spec/sine/typ/run.log

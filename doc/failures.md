@@ -351,7 +351,9 @@ unless named):
   samples 1 and 2. The model's decks at 2e-3 moved SNDR by up to 0.026 dB (typ samples 1 and 2); their time was not
   compared side by side.
 - CHGTOL 1e-13: 2.5 times faster, but the codes ran 30 to 31 with no mid-scale step (wrong).
-- XSPICE TRTOL 10 (xtrtol): 1.19 times, the same codes on sample 1 (not pursued: gear with TRTOL 20 had stopped runs). A 5 ns maximum step: no faster (226 against 225 CPU-s); 10 ns: codes ran
+- XSPICE TRTOL 10 (xtrtol): 1.19 times, the same codes on sample 1 (not pursued: gear with TRTOL 20 had stopped runs).
+  With RELTOL 1.5e-3 as well (both set in the deck), 1.22 times, but sample 1 stopped early with no mid-scale step
+  in its record (codes 30 to 31). A 5 ns maximum step: no faster (226 against 225 CPU-s); 10 ns: codes ran
   30 to 31 (wrong).
 - Starting from the operating point instead of from zero: the operating point finds init high and VREFP at
   0.23 V (with boost high, refamp A reads the capacitive divider sd, which has no DC level), needs gmin stepping, and the run was slower over the same
