@@ -36,10 +36,12 @@ build/correct_cosim.vvp: rtl/correct.sv benches/correct_cosim.sv
 # records are still plotted, while a run that left no record fails in the plot step
 typ: all
 	@echo "make typ: ramp (128 samples, then the model on the same ramp) and coherent sine at the typical corner,"
-	@echo "  two ngspice runs of 14.4 us of the whole converter at once; about 30 minutes on this machine, silent until"
-	@echo "  both end. Their folders are in build/signoff/safpipe6.sim.ramp+sine/spec/."
-	signoff sim $(CONFIG) ramp sine --corner typ || echo "make typ: a row is missed or a run failed (see above)"
-	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build
+	@echo "  two ngspice runs of 14.4 us of the whole converter at once; about 25 minutes on this machine. Each run's"
+	@echo "  simulated time is printed once a minute; the folders are in build/signoff/safpipe6.sim.ramp+sine/spec/."
+	@rm -rf build/signoff/safpipe6.sim.ramp+sine; bash benches/progress.sh build/signoff/safpipe6.sim.ramp+sine 14.4 & \
+	  watcher=$$!; signoff sim $(CONFIG) ramp sine --corner typ || echo "make typ: a row is missed or a run failed (see above)"; \
+	  kill $$watcher
+	python3 -m meas.plots build/signoff/safpipe6.sim.ramp+sine build ramp sine
 
 # signoff sim of benches (1) at corners (2) with options (3) through benches/blocks.toml, outside CI; each run's
 # printed figures go to (4)/BENCH.CORNER.log
@@ -53,7 +55,7 @@ define simulate
 endef
 
 BLOCK_BENCHES := ron leakage bias_block clkgen_block comparator_block flash_block refgen_block sh_block mdac23_settle \
-  mdac1_residue
+  mdac1_residue dacsel_block ota_mdac_headroom
 OFFSET_BENCHES := ota_mdac_offset mdac1_offset
 CROSSINGS := ss_cold ss_hot ff_hot_low ff_cold_high ss_bcs ff_wcs
 
@@ -95,25 +97,26 @@ datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/ (the converter, and each drawn block of kind analog). The converter runs in the
-# foreground. Its last long run is the coherent sine (its row comes after the model's 30 runs), which runs on one
-# core while the others empty; the drawn blocks' configurations start once that run has started (its run.log
-# appears), or once the converter's run has ended, and run on two cores each at the lowest priority (nice 19), so
-# that they take cores only as the converter's last runs leave them. Their output goes to
-# build/signoff-NAME.log, printed whole once they end. Started at once with the converter's, they shared its cores
-# and the sine started at 58.4 minutes, against 56.7 this way. Any configuration that fails fails the target.
+# every configuration in signoff/ (the converter, and each drawn block of kind analog). The drawn blocks'
+# configurations start once the converter's stability runs are dispatched (its last bench but the model's runs
+# without mismatch, about 69 of its 79 minutes of rows in the whole run of commit 356af20, when its cores start to
+# fall idle) or once its run has ended, on three cores each at the same priority, and fill the cores that its last
+# runs and its faults leave. Started at once at the same priority (commit 4591200) the whole run took 108 minutes;
+# at nice 19 beside the converter (commit 356af20) they got almost no CPU and their simulations timed out at 20
+# minutes. Their output goes to build/signoff-NAME.log, printed whole once they end. Any configuration that fails
+# fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := $(filter-out signoff/safpipe6.toml,$(CONFIGS))
-TAIL_RUN := build/signoff/safpipe6/spec/sine/typ/run.log
+TAIL_RUN := build/signoff/safpipe6/spec/stability/typ
 signoff: all
 	@mkdir -p build; rm -rf build/signoff/safpipe6 build/signoff-safpipe6.ended; \
 	( while [ ! -e $(TAIL_RUN) ] && [ ! -e build/signoff-safpipe6.ended ]; do sleep 10; done; \
-	  echo "signoff: starting $(BESIDE) beside the converter's sine run"; pids=""; \
+	  echo "signoff: starting $(BESIDE) beside the converter's last runs"; pids=""; \
 	  for config in $(BESIDE); do \
-	      nice -n 19 signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	      signoff run -j 3 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	  done; \
 	  status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status ) & beside=$$!; \
-	echo "signoff run signoff/safpipe6.toml (then, from its sine run on: $(BESIDE))"; \
+	echo "signoff run signoff/safpipe6.toml (then, from its stability runs on: $(BESIDE))"; \
 	status=0; signoff run signoff/safpipe6.toml || status=1; \
 	touch build/signoff-safpipe6.ended; wait $$beside || status=1; \
 	for config in $(BESIDE); do echo "signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; done; \

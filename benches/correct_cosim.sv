@@ -9,4 +9,14 @@ module correct_cosim (
         .clk(din[15]), .pd(din[14]), .run(din[13]), .raw(din[12:0]),
         .d(dout[6:1]), .valid(dout[0])
     );
+
+    // progress in the run's log, every tenth CKO edge (about 1 us); flushed, since the log is a file
+    integer edges = 0;
+    always @(posedge din[15]) begin
+        edges = edges + 1;
+        if (edges % 10 == 0) begin
+            $display("cosim: %0.1f us simulated", $realtime / 1000.0);
+            $fflush();
+        end
+    end
 endmodule

@@ -14,6 +14,9 @@
 * offset samples 1 and 2 at each corner all ran through. TRTOL 20 with gear was as fast but stopped two of four
 * check runs with "timestep too small".
 .options method=trap
+* 1 TOhm from every node to ground, the remedy that let the model's MDAC deck, fed by the same references, run
+* past 303 ns. A trapezoidal run that stops with "timestep too small" runs again (benches/spice.sh).
+.options rshunt=1e12
 
 Xdut vdd 0 pinp pinn vref ibias clk pd s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f0 f1 f2 f3 f4 f5 f6 cko run safpipe6
 

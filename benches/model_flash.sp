@@ -1,4 +1,4 @@
-Model parameters of the flash: each comparator's threshold at the flash input from a staircase, with the
+Model parameters of the flash and the stage comparators: each comparator's threshold from a staircase, with the
 * converter's own references (refgen and bias)
 .include ../build/xschem/strongarm.spice
 .include ../build/xschem/strongarm_mid.spice
@@ -58,13 +58,84 @@ iib vdd ibias 1u
 rib vdd ibias 10meg
 xb ibias pd vbn vbp vdd vss bias
 xr vref pd pdb boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vdd vss refgen
-* MDAC2's two comparators strobe with the flash and draw from t55 and t65 through 20 kOhm
-xm2u mcm mcm m65 m55 strobe m2u m2ub vdd vss strongarm
-xm2l mcm mcm m55 m65 strobe m2l m2lb vdd vss strongarm
-xrm65 t65 m65 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-xrm55 t55 m55 vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-vmc vmc 0 0.6
-xrmc vmc mcm vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+* The six stage comparators (stages 1 to 3, each an upper and a lower one), each as in its stage: 20 kOhm gate
+* feeds from the stage's input and from t65 and t55, 2 fF of wire on each gate. They read the staircase scaled
+* to 0.05/0.356 about +0.1 V (upper) and -0.1 V (lower), 1.1 mV a level, so each threshold is found within
+* +-50 mV of its nominal. As in the converter, MDAC2's pair strobes with the flash (cmpb) and those of MDAC1 and
+* MDAC3 half a period later (cmpa), each level 8.8 ns after it is applied, and is read when the flash is.
+eup sup mid lvl 0 {0.5*0.05/0.356}
+eun sun mid lvl 0 {-0.5*0.05/0.356}
+vupo supo sup 0.05
+vuno suno sun -0.05
+elp slp mid lvl 0 {0.5*0.05/0.356}
+eln sln mid lvl 0 {-0.5*0.05/0.356}
+vlpo slpo slp -0.05
+vlno slno sln 0.05
+rsup supo upp 200
+rsun suno upn 200
+rslp slpo lop 200
+rsln slno lon 200
+xc11 g11p g11n r11p r11n strobe2 s1_1 s1_1b vdd vss strongarm
+xr11ip upp g11p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr11in upn g11n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr11rp t65 r11p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr11rn t55 r11n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xc10 g10p g10n r10p r10n strobe2 s1_0 s1_0b vdd vss strongarm
+xr10ip lop g10p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr10in lon g10n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr10rp t55 r10p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr10rn t65 r10n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xc21 g21p g21n r21p r21n strobe s2_1 s2_1b vdd vss strongarm
+xr21ip upp g21p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr21in upn g21n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr21rp t65 r21p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr21rn t55 r21n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xc20 g20p g20n r20p r20n strobe s2_0 s2_0b vdd vss strongarm
+xr20ip lop g20p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr20in lon g20n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr20rp t55 r20p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr20rn t65 r20n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xc31 g31p g31n r31p r31n strobe2 s3_1 s3_1b vdd vss strongarm
+xr31ip upp g31p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr31in upn g31n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr31rp t65 r31p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr31rn t55 r31n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xc30 g30p g30n r30p r30n strobe2 s3_0 s3_0b vdd vss strongarm
+xr30ip lop g30p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr30in lon g30n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr30rp t55 r30p vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xr30rn t65 r30n vss rppd w=0.5e-6 l=38e-6 m=1 b=0
+xw11p g11p vss cparasitic c=2f
+xw11n g11n vss cparasitic c=2f
+xw11rp r11p vss cparasitic c=2f
+xw11rn r11n vss cparasitic c=2f
+xw10p g10p vss cparasitic c=2f
+xw10n g10n vss cparasitic c=2f
+xw10rp r10p vss cparasitic c=2f
+xw10rn r10n vss cparasitic c=2f
+xw21p g21p vss cparasitic c=2f
+xw21n g21n vss cparasitic c=2f
+xw21rp r21p vss cparasitic c=2f
+xw21rn r21n vss cparasitic c=2f
+xw20p g20p vss cparasitic c=2f
+xw20n g20n vss cparasitic c=2f
+xw20rp r20p vss cparasitic c=2f
+xw20rn r20n vss cparasitic c=2f
+xw31p g31p vss cparasitic c=2f
+xw31n g31n vss cparasitic c=2f
+xw31rp r31p vss cparasitic c=2f
+xw31rn r31n vss cparasitic c=2f
+xw30p g30p vss cparasitic c=2f
+xw30n g30n vss cparasitic c=2f
+xw30rp r30p vss cparasitic c=2f
+xw30rn r30n vss cparasitic c=2f
+* DAC selects and wiring on each decision
+cs11 s1_1 0 10f
+cs10 s1_0 0 10f
+cs21 s2_1 0 10f
+cs20 s2_0 0 10f
+cs31 s3_1 0 10f
+cs30 s3_0 0 10f
 * other readers of the references: 0.5 pF of wiring and switch load on each
 cl1 vcm 0 0.5p
 cl2 vcmi 0 0.5p
@@ -75,8 +146,9 @@ cl7 t65 0 0.3p
 cl8 t70 0 0.2p
 cl9 t75 0 0.2p
 
-* strobe from the clock generator (cmpb): 5 ns high every 10 ns from 1 ns
+* strobes as from the clock generator: cmpb 5 ns high every 10 ns from 1 ns, cmpa from 6 ns
 vstr strobe 0 pulse(0 {vdd} 1n 0.15n 0.15n 5n 10n)
+vstr2 strobe2 0 pulse(0 {vdd} 6n 0.15n 0.15n 5n 10n)
 
 xflash inp inn t45 t50 t55 t60 t65 t70 t75 strobe f0 f1 f2 f3 f4 f5 f6 vdd vss flash
 * correction-logic inputs
@@ -90,12 +162,13 @@ cf6 f6 0 10f
 
 
 .control
-save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
+save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)
 tran 0.1n 915n
 * decision on level j read at 10 ns (j + 1) + 9 ns, after its strobe has fallen (the SR latch holds)
 let half = 0.5*v(vdd)[0]
+* comparators 0 to 6 are the flash's, 7 to 12 the stages' (s1_1, s1_0, s2_1, s2_0, s3_1, s3_0)
 let k = 0
-while k < 7
+while k < 13
   let fk = v(f0)
   if k = 1
     let fk = v(f1)
@@ -114,6 +187,24 @@ while k < 7
   end
   if k = 6
     let fk = v(f6)
+  end
+  if k = 7
+    let fk = v(s1_1)
+  end
+  if k = 8
+    let fk = v(s1_0)
+  end
+  if k = 9
+    let fk = v(s2_1)
+  end
+  if k = 10
+    let fk = v(s2_0)
+  end
+  if k = 11
+    let fk = v(s3_1)
+  end
+  if k = 12
+    let fk = v(s3_0)
   end
   let j = 0
   let lows = 0
@@ -137,7 +228,15 @@ while k < 7
   if highs = 0
     echo "flash_outside $&k"
   end
-  echo "flash_point $&k $&th $&lows"
+  if k < 7
+    echo "flash_point $&k $&th $&lows"
+  else
+    let ts = 0.1 + th*0.05/0.356
+    if k % 2 = 0
+      let ts = th*0.05/0.356 - 0.1
+    end
+    echo "stage_point $&k $&ts $&lows"
+  end
   let k = k + 1
 end
 .endc

@@ -1,72 +1,92 @@
-Model parameters of MDAC2: residue at the end of its window at six input levels, MDAC3 sampling it as load
-.include ../build/xschem/tgate.spice
-.include ../build/xschem/ota_mdac.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/dacsel.spice
-.include ../build/xschem/strongarm.spice
+Model parameters of MDAC2 and MDAC3: residues of each at its window, MDAC3 on MDAC2, the flash as MDAC3's load
+.include ../spice/refgen.spice
 .include ../spice/mdac23.spice
-.param vdd=1.2
-.param vdi=0
+.include ../spice/flash.spice
+.include ../build/xschem/tgate.spice
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/ota_mdac.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/strongarm_mid.spice
+.include ../build/xschem/dacsel.spice
+.include ../build/xschem/clkgen.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/refamp.spice
+.include sources.inc
 
-* One sampling phase after init, then MDAC2 amplifies from 71.5 ns; the residue is read at 109.5 ns, where the
-* next stage's window ends. Ideal references (VREFP - VREFN = 0.4 V); the model scales the DAC step by the
-* converter's own reference difference.
+* One level a cycle into MDAC2, each applied at a rising CLK edge and sampled at the falling one. The levels
+* keep 30 mV from MDAC2's thresholds and 40 mV from MDAC3's, and give each stage all three DAC states; the last
+* leaves MDAC2 a 0.35 V and MDAC3 a 0.3 V residue for the settled reads.
+.param tfirst=1.05u
+Vinp vsp 0 pwl 0 0.435 {tfirst+100n} 0.435 {tfirst+100.5n} 0.490 {tfirst+200n} 0.490 {tfirst+200.5n} 0.535
++ {tfirst+300n} 0.535 {tfirst+300.5n} 0.590 {tfirst+400n} 0.590 {tfirst+400.5n} 0.615 {tfirst+500n} 0.615
++ {tfirst+500.5n} 0.665 {tfirst+600n} 0.665 {tfirst+600.5n} 0.710 {tfirst+700n} 0.710 {tfirst+700.5n} 0.765
++ {tfirst+800n} 0.765 {tfirst+800.5n} 0.7875
+Vinn vsn 0 pwl 0 0.765 {tfirst+100n} 0.765 {tfirst+100.5n} 0.710 {tfirst+200n} 0.710 {tfirst+200.5n} 0.665
++ {tfirst+300n} 0.665 {tfirst+300.5n} 0.610 {tfirst+400n} 0.610 {tfirst+400.5n} 0.585 {tfirst+500n} 0.585
++ {tfirst+500.5n} 0.535 {tfirst+600n} 0.535 {tfirst+600.5n} 0.490 {tfirst+700n} 0.490 {tfirst+700.5n} 0.435
++ {tfirst+800n} 0.435 {tfirst+800.5n} 0.4125
+* MDAC1's output in place of the source: its amplifier in closed loop, ~200 Ohm
+Rsp vsp r1p 200
+Rsn vsn r1n 200
 
-vdd vdd 0 {vdd}
-ibn vdd vbn 5u
-xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1
-ibp vbp 0 5u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-vcm vcm 0 0.6
-vcmi vcmi 0 0.3
-vrefp vrefp 0 0.8
-vrefn vrefn 0 0.4
-vt55 t55 0 0.55
-vt65 t65 0 0.65
-vinp inp 0 {0.6 + vdi/2}
-vinn inn 0 {0.6 - vdi/2}
+* After the last level is sampled CLK stays low 100 ns more (MDAC2 amplifies it to its settled value), then, once
+* MDAC3 has amplified it for a window, high 100 ns more (MDAC3 settles)
+.param tlow_clock=1.949u tend_low=2.0u tstop_clock=2.09u tstart_clock=2.2u
 
-* phases: init to 20 ns; sample 21 to 70 ns (early edge at 69.5 ns); amplify from 71.5 ns; the comparators
-* strobe on the early sampling edge
-vinit init 0 pwl 0 {vdd} 20n {vdd} 20.2n 0
-vinitb initb 0 pwl 0 0 20n 0 20.2n {vdd}
-vps ps 0 pwl 0 0 21n 0 21.2n {vdd} 70n {vdd} 70.2n 0
-vpsb psb 0 pwl 0 {vdd} 21n {vdd} 21.2n 0 70n 0 70.2n {vdd}
-vpse pse 0 pwl 0 0 21n 0 21.2n {vdd} 69.5n {vdd} 69.7n 0
-vpseb pseb 0 pwl 0 {vdd} 21n {vdd} 21.2n 0 69.5n 0 69.7n {vdd}
-vpa pa 0 pwl 0 0 71.5n 0 71.7n {vdd}
-vpab pab 0 pwl 0 {vdd} 71.5n {vdd} 71.7n 0
-vstb stb 0 pwl 0 0 69.5n 0 69.7n {vdd}
-vstb3 stb3 0 0
+Xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb cmpa cmpb init initb run pdb cko vdd 0 clkgen
+Xbias ibias pd vbn vbp vdd 0 bias
+Xref vref pd pdb init vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t60 t65 t70 t75 vdd 0 refgen
+Xm2 r1p r1n r2p r2n p1 p1b p1e p1eb p2 p2b p2e p2eb cmpb init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp pd
++ s2_1 s2_0 vdd 0 mdac23
+Xm3 r2p r2n r3p r3n p2 p2b p2e p2eb p1 p1b p1e p1eb cmpa init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp pd
++ s3_1 s3_0 vdd 0 mdac23
+Xfl r3p r3n t45 t50 t55 t60 t65 t70 t75 cmpb f0 f1 f2 f3 f4 f5 f6 vdd 0 flash
 
-xm2 inp inn o2p o2n ps psb pse pseb pa pab pa pab stb init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp 0
-+ s21 s20 vdd 0 mdac23
-xm3 o2p o2n o3p o3n pa pab pa pab ps psb ps psb stb3 init initb vrefp vrefn vcm vcmi t55 t65 vbn vbp 0
-+ s31 s30 vdd 0 mdac23
+* trapezoidal integration, as in the S/H and MDAC1 deck; rshunt (1 TOhm on every node) as in the flash deck:
+* without it slow sample 2 stopped with "timestep too small" on vref at 303 ns, the matrix singular at t65; a run
+* that still stops with "timestep too small" runs again (benches/spice.sh)
+.options method=trap rshunt=1e12
 
 .control
-save o2p o2n s21 s20
-let levels = vector(6)
-let levels[0] = -0.3
-let levels[1] = -0.15
-let levels[2] = -0.05
-let levels[3] = 0.05
-let levels[4] = 0.15
-let levels[5] = 0.3
+save r1p r1n r2p r2n r3p r3n s2_1 s2_0 s3_1 s3_0 p1e p2e vrefp vrefn
+tran 0.1n 2.2u 0 2n uic
+let vin = v(r1p) - v(r1n)
+let vr2 = v(r2p) - v(r2n)
+let vr3 = v(r3p) - v(r3n)
+let dec2 = (v(s2_1) gt 0.6) + (v(s2_0) gt 0.6) - 1
+let dec3 = (v(s3_1) gt 0.6) + (v(s3_0) gt 0.6) - 1
+let vref = v(vrefp) - v(vrefn)
+
+* level k is sampled at the falling CLK edge at 1.1 us + k 100 ns: its input 0.5 ns before MDAC2's early sampling
+* phase ends; MDAC2's residue and decision 0.5 ns before its early amplify phase ends, when MDAC3's sampling
+* switches open, which is also MDAC3's input; MDAC3's 0.5 ns before its early amplify phase ends 50 ns later. The
+* times of the first level repeat every 100 ns, and MDAC3's come 100 ns later for the last level (the held low).
+meas tran tpe when v(p1e)=0.6 fall=1 from=1.09u
+let tx = tpe - 0.5n
+meas tran tpa when v(p2e)=0.6 fall=1 from=1.14u
+let t2 = tpa - 0.5n
+meas tran tpb when v(p1e)=0.6 fall=1 from=1.19u
+let t3 = tpb - 0.5n
 let k = 0
-while k < 6
-  let lk = levels[k]
-  let vp = 0.6 + lk/2
-  let vn = 0.6 - lk/2
-  alter vinp dc = vp
-  alter vinn dc = vn
-  tran 0.1n 110n
-  let vres = v(o2p) - v(o2n)
-  let dec = (v(s21) gt 0.6) + (v(s20) gt 0.6) - 1
-  meas tran rv find vres at=109.5n
-  meas tran dv find dec at=109.5n
-  echo "mdac_point $&lk $&rv $&dv"
+while k < 9
+  let txk = tx + k*100n
+  let t2k = t2 + k*100n
+  let t3k = t3 + k*100n + 100n*(k gt 7)
+  let tik = t2 + k*100n + 100n*(k gt 7)
+  meas tran xv find vin at=$&txk
+  meas tran r2v find vr2 at=$&t2k
+  meas tran d2v find dec2 at=$&t2k
+  meas tran f2v find vref at=$&t2k
+  meas tran x3v find vr2 at=$&tik
+  meas tran r3v find vr3 at=$&t3k
+  meas tran d3v find dec3 at=$&t3k
+  meas tran f3v find vref at=$&t3k
+  echo "mdac_point $&xv $&r2v $&d2v $&f2v $&x3v $&r3v $&d3v $&f3v"
   let k = k + 1
 end
+* the last level's residues once settled, at the ends of the held phases
+meas tran r2s find vr2 at=2.049u
+meas tran r3s find vr3 at=2.199u
+echo "mdac_settled $&r2s $&r3s"
 .endc
 .end

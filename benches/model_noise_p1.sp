@@ -7,12 +7,12 @@ Model noise of the S/H in p1: the noise that the sampling capacitors store (kT/C
 * rshunt (1 TOhm on every node) lets the operating point converge at slow
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* Each loop is cut with Middlebrook's double injection (a series voltage source and a shunt current source,
-* one AC run each), so the loading on both sides of the cut is kept. The differential cut is at the amplifier
-* gates, the common-mode cut at its cmfb pin. The switches are held in one phase, so the switched-capacitor
-* CMFB acts as a continuous capacitive divider. Nodes that only caps reach get their operating point through
-* 1 GH inductors (open at the analysed frequencies): the summing nodes from their bias, the cmfb node from a
-* source that gives the charge balance of the switched-capacitor CMFB, vbias + (output CM - VCM).
+* The loops are closed: the zero sources at the amplifier gates and its cmfb pin (vt1p, vt1n, it1p, it1n,
+* vc1, ic1; 0 V, 0 A, no AC) are where the stability benches cut them and inject nothing; vsrc, the input that
+* .noise needs, is the only AC source. The switches are held in one phase, so the switched-capacitor CMFB acts
+* as a continuous capacitive divider. Nodes that only caps reach get their operating point through 1 GH
+* inductors (open at the analysed frequencies): the summing nodes from their bias, the cmfb node from a source
+* that gives the charge balance of the switched-capacitor CMFB, vbias + (output CM - VCM).
 
 vdd vdd 0 {vdd}
 ibn vdd vbn 5u

@@ -1,11 +1,12 @@
 // Real-number model of safpipe6 with its correction logic: one input level a cycle from +input=FILE, each
-// code written to +output=FILE as `sample code valid`
+// code written to +output=FILE as `sample code valid flash_input flash_count`, the last two at its flash strobe
 `timescale 1ns / 1ps
 
 module model_tb;
     localparam realtime PERIOD = 100.0;
     localparam realtime RELEASE = 152.0;
     localparam realtime FIRST = 1200.0;
+    localparam realtime FLASH_READ = 1.0;
 
     logic       clk = 1'b0, pd = 1'b1;
     real        vin = 0.0;
@@ -28,6 +29,21 @@ module model_tb;
     end
 
     initial #(RELEASE) pd = 1'b0;
+
+    // MDAC3's residue and the flash's count at the strobe two cycles after sampling, read once the flash has decided
+    real    flash_in [0:65535];
+    integer flash_count [0:65535];
+    integer strobe, bit_index;
+
+    always @(negedge clk) begin
+        #(FLASH_READ);
+        strobe = $rtoi(($realtime - FLASH_READ - FIRST) / PERIOD + 0.5) - 2;
+        if (strobe >= 0 && strobe <= 65535) begin
+            flash_in[strobe] = adc.residue3;
+            flash_count[strobe] = 0;
+            for (bit_index = 0; bit_index < 7; bit_index++) flash_count[strobe] += adc.flash[bit_index];
+        end
+    end
 
     reg [8*256:1] in_name, out_name;
     integer       in_fd, out_fd, count, total, k;
@@ -56,7 +72,7 @@ module model_tb;
         for (k = 0; k < total + 3; k++) begin
             if (k < total) vin = levels[k];
             #(PERIOD / 2);
-            if (k >= 3) $fdisplay(out_fd, "%0d %0d %0d", k - 3, d, valid);
+            if (k >= 3) $fdisplay(out_fd, "%0d %0d %0d %.9e %0d", k - 3, d, valid, flash_in[k - 3], flash_count[k - 3]);
             #(PERIOD / 2);
         end
         $fclose(out_fd);

@@ -212,7 +212,8 @@ Review of the first cut
        MDAC1 carry their extracted capacitance; 6 fF on every raw decision and RUN and 120 fF of clock tree on
        CKO in the fixture; CKO has its own buffer.
      - the netlists; the converter benches
-     - open: the StrongARM schematics carry no wire loads yet; every other net has an estimate or its extraction
+     - closed with R27: every net of a schematic block has an estimate or its extraction, except the inner nets of
+       strongarm, dacsel, cmfb and tgate (a few um), which the sign-off's LVS of the drawn blocks keeps bare
    * - R22
      - The first code under VALID was never checked.
      - serious
@@ -239,3 +240,139 @@ Review of the first cut
        the second 2 ns before one.
      - ``wakeup`` at every corner
      - closed: the release 2 ns after an edge wakes in 906 to 910 ns and the one 2 ns before in 810 to 814 ns, final error 0 and no bad code under VALID (``wakeup`` check runs, three corners)
+
+Review of the drawn blocks and the model
+----------------------------------------
+
+The landed converter was read again: the netlists, the benches and measurement code, the two layouts from their
+GDS and extraction, and the converter where its sign-off never runs it. "Check runs" here are ``signoff sim``
+runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, every other block schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R26
+     - The stability row for the drawn blocks was met on hand-made decks; with the extraction's capacitance the
+       S/H sampling loop falls under 60 deg at fast.
+     - serious
+     - Every S/H and MDAC1 loop is cut in the extracted netlist (``benches/cut.py`` moves the input-pair and
+       cmfb gates to new ports, and fails unless it finds exactly the expected devices); ota_sh gets a 7 um
+       nulling resistor and half the CM sense resistance.
+     - ``stability`` at every corner; ``tests/test_cut.py``
+     - closed on the check runs of the stability bench (commit c2b6601): 68.3 / 71.5 / 62.9 deg worst and CM
+       53.6 / 48.3 / 56.6 deg (typ / slow / fast, extracted); the 65 deg aim is missed by MDAC1's sampling loop
+       at fast (62.9 deg); whole-run figures in the README
+   * - R27
+     - Wire loads missing on most schematic nets.
+     - serious
+     - An estimate from a stated floorplan at 0.15 fF/um on every net of every schematic block; strongarm,
+       dacsel, cmfb and tgate carry none inside, because the sign-off's LVS of the drawn blocks refuses a
+       ``cparasitic``, and their parents load their ports.
+     - the netlists; ramp, reference, flash and clock-generator benches at typ
+     - closed: ramp at typ 0 missing codes, INL 0.475 LSB; reference start-up 227 ns after a trim of its
+       divider; the figures of every converter bench in the README come from the whole run with the loads
+   * - R28
+     - Antenna violations in both drawn blocks.
+     - serious
+     - Diodes or short gate nets, and an antenna step in ``make test``, with the redrawn blocks.
+     - antenna step of ``make test``
+     - open: listed in ``signoff/pending`` (antenna-drawn-blocks)
+   * - R29
+     - The drawn blocks are three to five times their devices' area.
+     - serious
+     - Compact floorplans within the plan's budgets, with the redrawn blocks.
+     - each drawn block's area from the sign-off
+     - open: listed in ``signoff/pending`` (area-drawn-blocks)
+   * - R30
+     - The S/H array has no dummies on its spine side, and tracks run under its plates.
+     - serious
+     - A full ring of dummies and no foreign wire under a plate, with the redrawn S/H.
+     - the layout and its extracted couplings
+     - open
+   * - R31
+     - Switch fingers are contacted over 30 % of their height.
+     - serious
+     - Fully contacted fingers, with the redrawn blocks.
+     - the layout
+     - open
+   * - R32
+     - ota_mdac is out of headroom at the bottom of its swing at ss and ff, 1.08 V, 85 C (48 dB).
+     - serious
+     - Lower the drop of the NMOS stack.
+     - gain at +-0.4 V at every crossing; MDAC2 settling at the crossings
+     - open: first-stage output 0.1 V lower and the cascode bias lowered; gain at +-0.4 V 53.2 to 63.0 dB at the
+       three corners and five crossings (46.4 to 60.1 before), the stack in saturation at the cold ones and 41 to
+       125 mV into triode at the others (``ota_mdac_headroom``, schematic, ``doc/blocks.md``); MDAC2 settling at
+       38 ns 0.169 % (ss, 1.08 V, 85 C) and 0.229 % (ff, 1.08 V, 85 C), within its 0.4 % (``mdac23_settle``);
+       MDAC2/3 phase margins 74.1 to 85.8 deg, CM 102.1 to 107.4 deg (stability bench, schematic); the rest
+       needs another topology (``signoff/pending``, mdac-amplifier-headroom)
+   * - R33
+     - A DAC select does not wait for its comparator.
+     - serious
+     - Gate the select with the comparator's decided signal.
+     - ``dacsel_block`` (the comparator 1 uV from its threshold after an opposite decision, strobe 1.8 ns before
+       amplify)
+     - open: the bench shows the fault at slow (the old level on for 1.32 ns of amplify; 0 ns at typ and fast,
+       schematic, with the StrongARM tail of R34); a select gated by each comparator's decided output and an enable latch cleared 0 ns in a side
+       copy at every corner but is not landed (``signoff/pending``, dac-select-wait)
+   * - R34
+     - The StrongARM's gate isolation opens after its tail turns on.
+     - serious
+     - Turn the tail on one inverter later.
+     - tap move at the strobe in the reference block bench; ``comparator_block``; the drawn MDAC1's sign-off
+     - closed: the tail turns on from a second inverter after clkb (strongarm and strongarm_mid; MDAC1's layout in
+       step, its sign-off passed with LVS, residue gain error -0.210 to -0.216 %); the tap move is unchanged
+       (5.03 / 3.90 / 6.38 mV against 4.96 / 3.83 / 6.40, typ / slow / fast, ``refgen_block``, schematic) and the
+       decision 0.12 to 0.19 ns slower. A first whole run with it (commit 8d8dc9d) lost its sine and slow offset
+       sample 11 to "timestep too small", stops that come with the co-simulation's XSPICE devices and do not
+       follow the tail change (runs without it stopped too; see the design failures); the converter's decks now
+       run again with gear where trapezoidal integration stops, and a sine at typ with the tail change and the
+       extracted S/H and MDAC1 ran through at 36.29 dB (``signoff sim``, sine, typ)
+   * - R35
+     - Output common mode far from VCM and never printed in steady state.
+     - serious
+     - The ramp bench prints every amplifier's output CM against the converter's VCM at the end of amplify, and
+       the project's row output_cm holds it to 30 mV.
+     - ``ramp`` at every corner (row output_cm)
+     - open: printed, and missed by the S/H and MDAC1 at every corner (``signoff/pending``); ``cm_block`` (block
+       deck, extracted) splits it into about 10 mV static, 13 to 35 mV of CMFB switch charge and vbn kick, and a
+       charge-like remainder that larger CMFB capacitors halve (``doc/failures.md``)
+   * - R36
+     - The model's MDAC deck ran in an ideal setting, MDAC3 borrowed MDAC2's figures and the stage comparators'
+       offsets were not simulated.
+     - serious
+     - The MDAC deck is fed by refgen, bias and clkgen; MDAC2 and MDAC3 each run with their own load and are
+       fitted apart; each stage comparator's threshold comes from its own StrongARM at the sample; settling from
+       two read times; MDAC1's amplify-phase noise is in the estimate.
+     - ``model`` at every corner; ``tests/test_model.py``
+     - closed for the three pending rows they replace; one narrower row stays (model-gain-split: the finite-gain
+       part of each MDAC's gain is not a measurement yet); SNDR in the README from the whole run
+   * - R37
+     - Documents describe other circuits than the netlists.
+     - serious
+     - The design description says that the feedback switch opens 3 to 5.5 ns before the input switch and why;
+       every figure names schematic or extracted; the datasheet shows its plots.
+     - the README, ``doc/design.md`` and the datasheet read against the netlists and records
+     - closed for this revision's documents
+   * - R38
+     - Two layout scripts, one copied into the other.
+     - lesser
+     - The shared drawing steps once, with the redrawn blocks.
+     - the scripts
+     - open
+   * - R39
+     - The model-against-transistor rows could not resolve their limit on a 0.5 LSB ramp.
+     - serious
+     - Both converters' offset and gain come from the codes extended by the flash input at its strobe; the
+       coarse figures are printed beside them.
+     - ``ramp`` at every corner; ``tests/test_meas.py`` and ``tests/test_model.py`` (known offset and gain
+       recovered within 0.01 LSB)
+     - closed on the check runs of the ramp bench (fine offset and gain differences 0.016 / 0.009 / 0.022 and
+       0.030 / 0.012 / 0.044 LSB, typ / slow / fast); whole-run figures in the README

@@ -40,7 +40,7 @@ STAGGER = 0.3                    # part of a switch finger that each strip conta
 TRACK, SPINE = 0.7, 1.2          # Metal4 track and Metal5 spine pitches
 SIDE = {"x": 1}                  # -1 draws the left half, mirrored
 # comparator nets: u_ in the upper-threshold comparator (left), l_ in the lower one (right)
-CMP_NETS = "tail xl xr ol or sp sn clkb gip gin grp grn".split()
+CMP_NETS = "tail xl xr ol or sp sn clkb clkd gip gin grp grn".split()
 TWIN = dict(p.split(":") for p in "inp:inn outp:outn xp:xn bsp:bsn bfp:bfn o1n:o1p d1p:d1n s2p:s2n zp:zn "
             "vrefp:vrefn t65:t55 gup:glp gun:gln rup:rlp run:rln s1:s0 s1b:s0b "
             "cm_tAp:cm_tAn cm_bAp:cm_bAn cm_tBp:cm_tBn cm_bBp:cm_bBn".split())
@@ -58,7 +58,7 @@ FIRST_PAIR = ["vss", "-1", "xp", "-2", "tail", "-3", "xn", "-4", "vss#xn"]
 # the strobe (clkb, the latch and its outputs) between vss shields as long as its neighbours, since an
 # uneven kick on a latch node is an offset (17 fF from clkb to one latch node and 1 fF to the other turned
 # two decisions of eight)
-CMP_MOVING = ["u_clkb", "u_tail", "u_xl", "u_xr", "u_ol", "u_or", "u_sp", "u_sn", "s1", "s1b", "strobe"]
+CMP_MOVING = ["u_clkb", "u_clkd", "u_tail", "u_xl", "u_xr", "u_ol", "u_or", "u_sp", "u_sn", "s1", "s1b", "strobe"]
 FIRST_CMP = ["vss", "vdd", "u_gip", "u_gin", "u_grp", "u_grn", "gup", "gun", "rup", "run"]
 for _a, _b in zip(["run"] + CMP_MOVING, CMP_MOVING + ["pa"]):
     FIRST_CMP += [f"vss#{_a}#{_b}", _b]
@@ -410,13 +410,13 @@ def sa():
     inp, inn, refp, refn, op, on = "gup", "gun", "rup", "run", "s1", "s1b"
     n = [(mos, NMOS, 1.5, 0.5, 1, inp, c["clkb"], c["gip"]), (mos, NMOS, 1.5, 0.5, 1, inn, c["clkb"], c["gin"]),
          (mos, NMOS, 6, 1, 2, c["xl"], c["gip"], c["tail"]), (mos, NMOS, 6, 1, 2, c["xr"], c["gin"], c["tail"]),
-         (mos, NMOS, 1.5, 0.13, 1, c["tail"], "strobe", "vss"),
+         (mos, NMOS, 1.5, 0.13, 1, c["tail"], c["clkd"], "vss"),
          (mos, NMOS, 6, 1, 2, c["xl"], c["grn"], c["tail"]), (mos, NMOS, 6, 1, 2, c["xr"], c["grp"], c["tail"]),
          (mos, NMOS, 1.5, 0.5, 1, refp, c["clkb"], c["grp"]), (mos, NMOS, 1.5, 0.5, 1, refn, c["clkb"], c["grn"]),
          (mos, NMOS, 4, 0.5, 1, c["ol"], c["or"], c["xl"]), (mos, NMOS, 4, 0.5, 1, c["or"], c["ol"], c["xr"]),
          (mos, NMOS, 1, 0.13, 1, op, on, c["sp"]), (mos, NMOS, 1, 0.13, 1, c["sp"], c["ol"], "vss"),
          (mos, NMOS, 1, 0.13, 1, on, op, c["sn"]), (mos, NMOS, 1, 0.13, 1, c["sn"], c["or"], "vss"),
-         (mos, NMOS, 0.5, 0.13, 1, c["clkb"], "strobe", "vss")]
+         (mos, NMOS, 0.5, 0.13, 1, c["clkb"], "strobe", "vss"), (mos, NMOS, 0.5, 0.13, 1, c["clkd"], c["clkb"], "vss")]
     p = [(mos, PMOS, 3, 0.5, 1, c["gip"], "strobe", inp), (mos, PMOS, 3, 0.5, 1, c["gin"], "strobe", inn),
          (mos, PMOS, 3, 0.5, 1, c["grp"], "strobe", refp), (mos, PMOS, 3, 0.5, 1, c["grn"], "strobe", refn),
          (mos, PMOS, 4, 0.5, 1, c["ol"], c["or"], "vdd"), (mos, PMOS, 4, 0.5, 1, c["or"], c["ol"], "vdd"),
@@ -424,7 +424,7 @@ def sa():
          (mos, PMOS, 0.5, 0.13, 1, c["xl"], "strobe", "vdd"), (mos, PMOS, 0.5, 0.13, 1, c["xr"], "strobe", "vdd"),
          (mos, PMOS, 1, 0.13, 1, op, c["ol"], "vdd"), (mos, PMOS, 1, 0.13, 1, op, on, "vdd"),
          (mos, PMOS, 1, 0.13, 1, on, c["or"], "vdd"), (mos, PMOS, 1, 0.13, 1, on, op, "vdd"),
-         (mos, PMOS, 1, 0.13, 1, c["clkb"], "strobe", "vdd")]
+         (mos, PMOS, 1, 0.13, 1, c["clkb"], "strobe", "vdd"), (mos, PMOS, 1, 0.13, 1, c["clkd"], c["clkb"], "vdd")]
     return n, p
 
 

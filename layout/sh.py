@@ -364,11 +364,11 @@ y = row(y, [("pair", (mos, PMOS, 130, 0.5, 10, "outp", "o1n", "vdd")), ("pair", 
             ("left", (mos, PMOS, 1, 0.13, 1, "h1", "init", "vdd")), ("right", (mos, PMOS, 1, 0.13, 1, "h2", "init", "vdd")),
             ("left", (mos, PMOS, 4, 1, 1, "vcas1", "vbp", "h1")), ("right", (mos, PMOS, 4, 1, 1, "vcas2", "vbp", "h2"))],
         well=True)
-# 290 um in 8 legs: the LVS compare counts 1.18 um a bend and the kit's model 0.73 um, so few bends keep both
-# within 0.6 % of the schematic
+# 144.5 um in 4 legs: the LVS compare counts 1.18 um a bend and the kit's model 0.73 um, so few bends keep
+# both within 0.5 % of the schematic
 y = row(y, [("pair", (mos, NMOS, 26, 0.5, 4, "outp", "vcas2", "s2p")), ("pair", (mos, NMOS, 24, 1, 4, "s2p", "cmfb", "foot2")),
-            ("same", (mos, NMOS, 20, 0.13, 4, "foot2", "pdb", "vss")), ("pair", (res, 1, 4.3, 0, "o1n", "zp")),
-            ("pair", (res, 0.5, 35.42, 7, "o1n", "cm1")),
+            ("same", (mos, NMOS, 20, 0.13, 4, "foot2", "pdb", "vss")), ("pair", (res, 1, 7, 0, "o1n", "zp")),
+            ("pair", (res, 0.5, 35.42, 3, "o1n", "cm1")),
             ("left", (mos, NMOS, 1, 4, 1, "vcas2", "vcas2", "vss")), ("right", (mos, NMOS, 0.5, 0.5, 1, "pdb", "init", "vss"))])
 # input pair: one finger a device, ABBA a half, so ABBAABBA across the spine
 A, B = (mos, NMOS, 6, 1, 1, "d1p", "tn", "tail"), (mos, NMOS, 6, 1, 1, "d1n", "tp", "tail")

@@ -63,3 +63,41 @@ def dnl_inl(inputs, codes, low=1, high=62):
     """Worst DNL and INL in LSB (see profile)."""
     _, dnl, inl = profile(inputs, codes, low, high)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+FLASH_LSB = 0.1
+FLASH_NOMINAL = -0.3 + FLASH_LSB * np.arange(7)
+
+
+def flash_offset(thresholds):
+    """The flash's offset in V: its seven thresholds' mean departure from their nominal -0.3 V to +0.3 V."""
+    thresholds = np.asarray(thresholds, float)
+    if thresholds.shape != (7,) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("the flash needs seven finite thresholds")
+    return float(np.mean(thresholds - FLASH_NOMINAL))
+
+
+def fine_output(codes, flash_count, flash_input, offset):
+    """Codes extended below the LSB by the flash's input: 16 d1 + 8 d2 + 4 d3 (the code less the flash's count)
+    plus the flash input in flash LSBs, less the flash's offset, plus 3.5, the flash count's mean over an LSB.
+
+    A flash LSB (0.1 V at MDAC3's output) is one LSB at the input, so an ideal converter gives 31.5 + input / LSB,
+    the line that line_fit takes as ideal, and the stages' redundancy does not enter.
+    """
+    codes, flash_count, flash_input = (np.asarray(a, float) for a in (codes, flash_count, flash_input))
+    if not (codes.shape == flash_count.shape == flash_input.shape) or codes.ndim != 1:
+        raise ValueError("codes, flash counts and flash inputs differ in length")
+    if np.any((flash_count < 0) | (flash_count > 7)) or not np.all(np.isfinite(flash_input)):
+        raise ValueError("a flash count lies outside 0 to 7 or a flash input is not finite")
+    return codes - flash_count + (flash_input - offset) / FLASH_LSB + 3.5
+
+
+def fine_fit(inputs, fine):
+    """Offset and gain error in LSB, as line_fit gives them, from a line through the fine output at the inputs
+    whose ideal codes lie within 1 to 62 (the same levels for every converter on the same ramp)."""
+    inputs, fine = np.asarray(inputs, float) / LSB, np.asarray(fine, float)
+    keep = (inputs >= -31) & (inputs < 31)
+    if keep.sum() < 4 or inputs.shape != fine.shape:
+        raise ValueError("fewer than four fine samples lie between the end codes")
+    slope, intercept = np.polyfit(inputs[keep], fine[keep], 1)
+    return (31.5 - intercept) / slope, (slope - 1.0) * CODES

@@ -1,8 +1,8 @@
-"""Plots of the newest typical-corner ramp and sine records under a folder: codes against input with DNL and INL,
-and the spectrum; where the folder holds them, the model's spectrum (typical corner, first mismatch sample), the
-offset histogram and the wake-up.
+"""Plots of the newest typical-corner records under a folder: the ramp (codes against input with DNL and INL), the
+sine's spectrum, the model's spectrum (typical corner, first mismatch sample), the offset histogram over the
+mismatch samples and the wake-up. Every plot named (all five by default) must find its records.
 
-Usage: python3 -m meas.plots SEARCH_FOLDER OUTPUT_FOLDER
+Usage: python3 -m meas.plots SEARCH_FOLDER OUTPUT_FOLDER [ramp|sine|model|offset|wakeup ...]
 """
 
 import sys
@@ -47,13 +47,7 @@ def samples(path):
     return codes.samples(record, par["vdd"], par["first"], int(par["count"])), par
 
 
-def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    search, output = Path(argv[1]), Path(argv[2])
-    output.mkdir(parents=True, exist_ok=True)
-
+def ramp_plot(search, output):
     (inputs, found), _ = samples(newest(search, "ramp"))
     figure, (axes, errors) = plt.subplots(1, 2, figsize=(10, 4), dpi=100)
     axes.step(1e3 * inputs, found, where="mid", label="transistors")
@@ -69,20 +63,26 @@ def main(argv):
     errors.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "ramp.png")
+    return output / "ramp.png"
 
+
+def sine_plot(search, output):
     (_, found), par = samples(newest(search, "sine"))
     spectrum_plot(found, f"Coherent sine, {int(par['cycles'])} cycles in {len(found)} samples",
                   output / "sine_spectrum.png")
-    wrote = [output / "ramp.png", output / "sine_spectrum.png"]
+    return output / "sine_spectrum.png"
 
-    # the model's tone at the typical corner, first mismatch sample, where the run has it
+
+def model_plot(search, output):
     kept = sorted(Path(search).rglob("typ_sample_1/model_codes.txt"))
-    if kept:
-        found = np.loadtxt(kept[-1], dtype=int)
-        spectrum_plot(found, f"Model, typ sample 1: {len(found)}-sample coherent tone", output / "model_spectrum.png")
-        wrote.append(output / "model_spectrum.png")
+    if not kept:
+        raise FileNotFoundError(f"no typ_sample_1/model_codes.txt under {search}")
+    found = np.loadtxt(kept[-1], dtype=int)
+    spectrum_plot(found, f"Model, typ sample 1: {len(found)}-sample coherent tone", output / "model_spectrum.png")
+    return output / "model_spectrum.png"
 
-    # offsets of every mismatch sample, where the run has them
+
+def offset_plot(search, output):
     offsets = {}
     for log in Path(search).rglob("post.log"):
         corner = log.parent.name.split("_sample_")[0]
@@ -90,18 +90,21 @@ def main(argv):
             for line in log.read_text().splitlines():
                 if line.startswith("offset_mv = "):
                     offsets.setdefault(corner, []).append(float(line.split("=")[1]))
-    if offsets:
-        figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-        axes.hist([offsets[c] for c in sorted(offsets)], bins=np.arange(-4.8, 5.0, 0.64), label=sorted(offsets))
-        axes.set(xlabel="offset (mV)", ylabel="samples",
-                 title=f"Offset, {sum(len(v) for v in offsets.values())} mismatch samples")
-        axes.legend()
-        axes.grid(alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(output / "offset_histogram.png")
-        wrote.append(output / "offset_histogram.png")
+    if not offsets:
+        raise FileNotFoundError(f"no offset sample's post.log under {search}")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.hist([offsets[c] for c in sorted(offsets)], bins=np.arange(-4.8, 5.0, 0.64), label=sorted(offsets))
+    axes.set(xlabel="offset (mV)", ylabel="samples",
+             title=f"Offset, {sum(len(v) for v in offsets.values())} mismatch samples")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "offset_histogram.png")
+    return output / "offset_histogram.png"
 
-    # the first wake-up, at the typical corner where the run has it: the code and VALID after the release
+
+def wakeup_plot(search, output):
+    # the first wake-up: the code and VALID after the release
     record = newest(search, "wakeup")
     par = parameters(record.parent / "wakeup_zero.par")
     data = read(record, ["time", "valid", *codes.BITS])
@@ -117,7 +120,23 @@ def main(argv):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "wakeup.png")
-    wrote.append(output / "wakeup.png")
+    return output / "wakeup.png"
+
+
+PLOTS = {"ramp": ramp_plot, "sine": sine_plot, "model": model_plot, "offset": offset_plot, "wakeup": wakeup_plot}
+
+
+def main(argv):
+    if len(argv) < 3 or any(name not in PLOTS for name in argv[3:]):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    search, output = Path(argv[1]), Path(argv[2])
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        wrote = [PLOTS[name](search, output) for name in (argv[3:] or PLOTS)]
+    except FileNotFoundError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print("wrote " + ", ".join(str(path) for path in wrote))
     return 0
 

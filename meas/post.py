@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, held, linearity, offset, spectrum, wakeup
+from . import codes, held, kickback, linearity, offset, spectrum, wakeup
 from .wave import RecordError, at, crossings, read
 
 
@@ -34,6 +34,48 @@ def ramp(record, par):
             "offset_lsb": offset_lsb, "gain_error_lsb": gain_lsb, "codes_seen": len(set(found.tolist()))}
 
 
+FINE_COLUMNS = ["clk", "xdut.cmpb", "xdut.r3p", "xdut.r3n", *[f"f{k}" for k in range(7)]]
+
+
+FLASH_READ_BEFORE = 2e-9
+
+
+def ramp_fine(path):
+    """(input, code, flash count, flash input in V) of each ramp sample, from the record at `path`, its side file
+    and its flash record (the same name ending in _fine.txt): MDAC3's residue at the flash's strobe (the rise of
+    cmpb 150 to 250 ns after sampling) and the flash's decisions 40 ns after it.
+
+    The residue is read 2 ns before cmpb crosses mid-supply: from about 0.8 ns before, the fall of the early
+    phase moves MDAC3's output (by 11 % of the residue at typ), and the flash decides on the value before that
+    move (on the ramp at typ, 3 of 128 flash counts differ from the flash deck's thresholds on it, 17 on the
+    value at the crossing). 2 ns before is also where the MDAC deck reads MDAC3, 0.5 ns before the early phase.
+    """
+    path = Path(path)
+    par = parameters(path.with_suffix(".par"))
+    inputs, found = codes.samples(read(path, ["clk", "vinp", "vinn", *codes.BITS]), par["vdd"], par["first"],
+                                  int(par["count"]))
+    flash = read(path.with_name(path.stem + "_fine.txt"), FINE_COLUMNS)
+    vdd, time = par["vdd"], flash["time"]
+    falls = crossings(time, flash["clk"], 0.5 * vdd, rising=False)
+    falls = falls[int(np.searchsorted(falls, par["first"] - 1e-9)):][: int(par["count"])]
+    strobes = crossings(time, flash["xdut.cmpb"], 0.5 * vdd, rising=True)
+    when = []
+    for fall in falls:
+        near = strobes[(strobes > fall + 150e-9) & (strobes < fall + 250e-9)]
+        if len(near) != 1:
+            raise RecordError(f"{len(near)} flash strobes 150 to 250 ns after the sample at {fall:g} s")
+        when.append(near[0])
+    if len(when) != len(inputs):
+        raise RecordError(f"the flash record holds {len(when)} of {len(inputs)} samples")
+    when = np.array(when)
+    before = when - FLASH_READ_BEFORE
+    flash_input = at(time, flash["xdut.r3p"], before) - at(time, flash["xdut.r3n"], before)
+    levels = np.array([at(time, flash[f"f{k}"], when + 40e-9) for k in range(7)])
+    if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        raise RecordError("a flash decision is between its levels when it is read")
+    return inputs, found, (levels > 0.5 * vdd).sum(axis=0), flash_input
+
+
 def offset_run(record, par):
     # the deck stops once the step has been read, so the record may hold fewer than `count` samples
     inputs, found = codes.samples(record, par["vdd"], par["first"], int(par["count"]), partial=True)
@@ -43,7 +85,13 @@ def offset_run(record, par):
 def sine(record, par):
     _, found = codes.samples(record, par["vdd"], par["first"], int(par["count"]))
     sndr, sfdr, enob = spectrum.figures(found, int(par["cycles"]))
-    return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": enob}
+    missing = [key for key in ("rsource", "csource") if key not in par]
+    if missing:
+        raise RecordError(f"the side file gives no {', '.join(missing)} (the column's source network)")
+    charge = kickback.figures(record["time"], record["clk"], (record["vinp"], record["vinn"]),
+                              (record["pinp"], record["pinn"]), par["rsource"], par["csource"], par["vdd"],
+                              par["first"])
+    return {"sndr_db": sndr, "sfdr_db": sfdr, "enob": enob} | charge
 
 
 def wake(record, par):
@@ -78,7 +126,7 @@ def sh_levels(record, par):
 BENCHES = {
     "ramp": (ramp, ["clk", "vinp", "vinn", *codes.BITS]),
     "offset": (offset_run, ["clk", "vinp", "vinn", *codes.BITS]),
-    "sine": (sine, ["clk", "vinp", "vinn", *codes.BITS]),
+    "sine": (sine, ["clk", "vinp", "vinn", "pinp", "pinn", *codes.BITS]),
     "wakeup": (wake, ["clk", "valid", *codes.BITS]),
     "wakeup_stopped": (wake, ["clk", "valid", *codes.BITS]),
     "sh_linearity": (sh_levels, ["clk", "vinp", "vinn", "outp", "outn"]),

@@ -53,4 +53,63 @@ xrs6p inp gp6 vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0
 xrs6n inn gn6 vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0
 xrr6p t75 rp6 vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0
 xrr6n t45 rn6 vss rppd w=0.5e-6 l=9.5e-6 m=1 b=0
+* estimated wire loads at 0.15 fF/um, in a column of seven comparators ~75 x 200 um (0.015 mm2)
+* The StrongARMs' own nets carry none (the cell is also drawn in MDAC1, whose LVS refuses a cparasitic);
+* strongarm_mid, drawn nowhere, carries its own.
+* inputs, a spine past the 14 signal feeds: ~200 um
+xwip inp vss cparasitic c=30f
+xwin inn vss cparasitic c=30f
+* taps along the column to their two comparators: ~120 um; t60 to one: ~20 um
+xwt45 t45 vss cparasitic c=18f
+xwt50 t50 vss cparasitic c=18f
+xwt55 t55 vss cparasitic c=18f
+xwt65 t65 vss cparasitic c=18f
+xwt70 t70 vss cparasitic c=18f
+xwt75 t75 vss cparasitic c=18f
+xwt60 t60 vss cparasitic c=3f
+* strobe to the seven comparators: ~200 um
+xwstb strobe vss cparasitic c=30f
+* gate feeds, resistor to comparator: ~5 um
+xwgp0 gp0 vss cparasitic c=0.75f
+xwgn0 gn0 vss cparasitic c=0.75f
+xwrp0 rp0 vss cparasitic c=0.75f
+xwrn0 rn0 vss cparasitic c=0.75f
+xwgp1 gp1 vss cparasitic c=0.75f
+xwgn1 gn1 vss cparasitic c=0.75f
+xwrp1 rp1 vss cparasitic c=0.75f
+xwrn1 rn1 vss cparasitic c=0.75f
+xwgp2 gp2 vss cparasitic c=0.75f
+xwgn2 gn2 vss cparasitic c=0.75f
+xwrp2 rp2 vss cparasitic c=0.75f
+xwrn2 rn2 vss cparasitic c=0.75f
+xwgp4 gp4 vss cparasitic c=0.75f
+xwgn4 gn4 vss cparasitic c=0.75f
+xwrp4 rp4 vss cparasitic c=0.75f
+xwrn4 rn4 vss cparasitic c=0.75f
+xwgp5 gp5 vss cparasitic c=0.75f
+xwgn5 gn5 vss cparasitic c=0.75f
+xwrp5 rp5 vss cparasitic c=0.75f
+xwrn5 rn5 vss cparasitic c=0.75f
+xwgp6 gp6 vss cparasitic c=0.75f
+xwgn6 gn6 vss cparasitic c=0.75f
+xwrp6 rp6 vss cparasitic c=0.75f
+xwrn6 rn6 vss cparasitic c=0.75f
+xwgp3 gp3 vss cparasitic c=0.75f
+xwgn3 gn3 vss cparasitic c=0.75f
+xwrr3 rr3 vss cparasitic c=0.75f
+* decisions to the column edge: ~40 um; unused complements ~5 um
+xwf0 f0 vss cparasitic c=6f
+xwf1 f1 vss cparasitic c=6f
+xwf2 f2 vss cparasitic c=6f
+xwf3 f3 vss cparasitic c=6f
+xwf4 f4 vss cparasitic c=6f
+xwf5 f5 vss cparasitic c=6f
+xwf6 f6 vss cparasitic c=6f
+xwf0b f0b vss cparasitic c=0.75f
+xwf1b f1b vss cparasitic c=0.75f
+xwf2b f2b vss cparasitic c=0.75f
+xwf3b f3b vss cparasitic c=0.75f
+xwf4b f4b vss cparasitic c=0.75f
+xwf5b f5b vss cparasitic c=0.75f
+xwf6b f6b vss cparasitic c=0.75f
 .ends

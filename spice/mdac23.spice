@@ -76,40 +76,63 @@ Xrgln inn gln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 Xrrlp t55 rlp vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 Xrrln t65 rln vss rppd w=0.5e-6 l=38e-6 m=1 b=0
 
-* estimated wire loads
+* estimated wire loads at 0.15 fF/um (Metal2/3 over substrate, a track each side), in a stage of ~125 x 200 um
+* (0.025 mm2); the stage's ports carry what runs inside it, the top level what runs between blocks.
+* vbn and pd reach nothing inside the stage. The comparators', DAC select's and CMFB's own nets (a few um)
+* carry none: those cells are also drawn, in MDAC1 and the S/H, whose LVS refuses a cparasitic.
+* summing nodes, plates and outputs: ~40, 60, 40 and 80 um
 Xwxp xp vss cparasitic c=6f
 Xwxn xn vss cparasitic c=6f
-Xwbsp bsp vss cparasitic c=8f
-Xwbsn bsn vss cparasitic c=8f
+Xwbsp bsp vss cparasitic c=9f
+Xwbsn bsn vss cparasitic c=9f
 Xwbfp bfp vss cparasitic c=6f
 Xwbfn bfn vss cparasitic c=6f
-Xwop outp vss cparasitic c=10f
-Xwon outn vss cparasitic c=10f
-Xwcm cmfb vss cparasitic c=3f
-Xwgup gup vss cparasitic c=2f
-Xwgun gun vss cparasitic c=2f
-Xwglp glp vss cparasitic c=2f
-Xwgln gln vss cparasitic c=2f
-Xwrup rup vss cparasitic c=2f
-Xwrun run vss cparasitic c=2f
-Xwrlp rlp vss cparasitic c=2f
-Xwrln rln vss cparasitic c=2f
+Xwop outp vss cparasitic c=12f
+Xwon outn vss cparasitic c=12f
+* inputs, to four switches and two gate feeds: ~100 um
+Xwip inp vss cparasitic c=15f
+Xwin inn vss cparasitic c=15f
+* CMFB to the amplifier: ~40 um
+Xwcm cmfb vss cparasitic c=6f
+* comparator gate feeds: ~15 um
+Xwgup gup vss cparasitic c=2.25f
+Xwgun gun vss cparasitic c=2.25f
+Xwglp glp vss cparasitic c=2.25f
+Xwgln gln vss cparasitic c=2.25f
+Xwrup rup vss cparasitic c=2.25f
+Xwrun run vss cparasitic c=2.25f
+Xwrlp rlp vss cparasitic c=2.25f
+Xwrln rln vss cparasitic c=2.25f
+* DAC selects: ~20 um
 Xwup up vss cparasitic c=3f
 Xwupb upb vss cparasitic c=3f
 Xwmid mid vss cparasitic c=3f
 Xwmidb midb vss cparasitic c=3f
 Xwdn dn vss cparasitic c=3f
 Xwdnb dnb vss cparasitic c=3f
-Xws1 s1 vss cparasitic c=4f
-Xws0 s0 vss cparasitic c=4f
-* phase lines across the stage, ~100 um each
-Xwps ps vss cparasitic c=8f
-Xwpsb psb vss cparasitic c=8f
-Xwpse pse vss cparasitic c=8f
-Xwpseb pseb vss cparasitic c=8f
-Xwpa pa vss cparasitic c=8f
-Xwpab pab vss cparasitic c=8f
-Xwpae pae vss cparasitic c=6f
-Xwpaeb paeb vss cparasitic c=6f
-Xwstb strobe vss cparasitic c=6f
+* decisions to the select and the stage's edge: ~30 um; unused complements ~5 um
+Xws1 s1 vss cparasitic c=4.5f
+Xws0 s0 vss cparasitic c=4.5f
+Xws1b s1b vss cparasitic c=0.75f
+Xws0b s0b vss cparasitic c=0.75f
+* references and bias inside the stage: DAC and top-plate levels ~40 um, vcm ~80 um, taps ~40 um, vbp ~40 um
+Xwvrp vrefp vss cparasitic c=6f
+Xwvrn vrefn vss cparasitic c=6f
+Xwvcm vcm vss cparasitic c=12f
+Xwvci vcmi vss cparasitic c=6f
+Xwt55 t55 vss cparasitic c=6f
+Xwt65 t65 vss cparasitic c=6f
+Xwvbp vbp vss cparasitic c=6f
+* phase lines across the stage: ~120 um; the CMFB's and the comparators' ~60 um; init to every init switch ~100 um
+Xwps ps vss cparasitic c=18f
+Xwpsb psb vss cparasitic c=18f
+Xwpse pse vss cparasitic c=18f
+Xwpseb pseb vss cparasitic c=18f
+Xwpa pa vss cparasitic c=18f
+Xwpab pab vss cparasitic c=18f
+Xwpae pae vss cparasitic c=9f
+Xwpaeb paeb vss cparasitic c=9f
+Xwstb strobe vss cparasitic c=9f
+Xwini init vss cparasitic c=15f
+Xwinb initb vss cparasitic c=15f
 .ends mdac23_sc

@@ -5,6 +5,10 @@
 XC vref fa fa vrefn sd pd boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t65 t70 t75 vdd vss refgen_core
 * t60 is the vcm node; a subcircuit cannot short two ports, so a 0.1 kOhm link joins them
 XL t60 vcm vss rppd w=2u l=0.5u m=1 b=0
+* estimated wire loads, 0.15 fF/um: sense node and start-up divider ~30 um, the link's end ~10 um
+XWfa fa vss cparasitic c=4.5f
+XWsd sd vss cparasitic c=4.5f
+XWt60 t60 vss cparasitic c=1.5f
 .ends
 
 * Refamp A's input (fai), the output of its sense selector (fao) and refamp B's input (fbb) are ports, so that
@@ -22,12 +26,14 @@ XB vref fbb vrefn pd boost vbn vbp vdd vss refamp
 * discharged from PD, so sd is VREFP/2 at once; sa alone is too soft for the input pair's coupling while
 * VREFP ramps.
 * The top cap is 2 % smaller: coupling from the input pair and the switches holds sd 1 % high with equal caps.
+* The bottom cap is 9 fF short of 39 um square: the wire loads on sd and fa (XWsd, XWfa) make up the rest;
+* without that, VREFP stood 1.5 mV high through boost and settled only at the hand-over to sa.
 XSI boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XSN boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSW1 sa boostb fao vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XSW2 sd boost fao vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XST vrefp sd cap_cmim w=38.6u l=38.6u m=1
-XSB sd vss cap_cmim w=39u l=39u m=1
+XSB sd vss cap_cmim w=38.9u l=38.9u m=1
 XSR sd pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * Off device as a leak, so that sd does not float between wake-ups; any faster discharge would pull VREFP by mV.
 XSL sd vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -115,4 +121,46 @@ XCN4 vrefn vss cap_cmim w=57.7u l=57.7u m=1
 * Leakage of the pass devices would float the rails up in a long power-down.
 XKP vrefp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XKN vrefn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* estimated wire loads at 0.15 fF/um, in the references and bias, ~375 x 80 um (0.030 mm2, mostly decaps); the
+* ports carry what runs inside the block, the top level what runs to the other blocks
+* VREFP and VREFN along their decaps to the ladder, divider and clamp: ~250 um
+XWvp vrefp vss cparasitic c=37.5f
+XWvn vrefn vss cparasitic c=37.5f
+* taps to their decaps and the edge: ~40 um; vcm and vcmi also to their precharge dividers: ~60 um
+XWt45 t45 vss cparasitic c=6f
+XWt50 t50 vss cparasitic c=6f
+XWt55 t55 vss cparasitic c=6f
+XWt65 t65 vss cparasitic c=6f
+XWt70 t70 vss cparasitic c=6f
+XWt75 t75 vss cparasitic c=6f
+XWvcm vcm vss cparasitic c=9f
+XWvci vcmi vss cparasitic c=9f
+* ladder nodes between resistor bodies: ~10 um
+XWt05 t05 vss cparasitic c=1.5f
+XWt10 t10 vss cparasitic c=1.5f
+XWt15 t15 vss cparasitic c=1.5f
+XWt20 t20 vss cparasitic c=1.5f
+XWt25 t25 vss cparasitic c=1.5f
+XWt35 t35 vss cparasitic c=1.5f
+XWt40 t40 vss cparasitic c=1.5f
+* sense divider: ~30 um
+XWsa sa vss cparasitic c=4.5f
+* inputs of both amplifiers: vref ~60 um, controls ~150 um, bias ~100 um
+XWvr vref vss cparasitic c=9f
+XWbst boost vss cparasitic c=22.5f
+XWpd pd vss cparasitic c=22.5f
+XWvbn vbn vss cparasitic c=15f
+XWvbp vbp vss cparasitic c=15f
+* start-up and precharge logic: ~10 um; enables to the precharge switches ~30 um; divider nodes ~15 um
+XWbb boostb vss cparasitic c=1.5f
+XWpl pdl vss cparasitic c=1.5f
+XWne ne vss cparasitic c=1.5f
+XWenb enb vss cparasitic c=4.5f
+XWen en vss cparasitic c=4.5f
+XWvmt vmt vss cparasitic c=2.25f
+XWvmb vmb vss cparasitic c=2.25f
+XWvct vct vss cparasitic c=2.25f
+XWvc1 vc1 vss cparasitic c=2.25f
+XWvc2 vc2 vss cparasitic c=2.25f
+XWvcb vcb vss cparasitic c=2.25f
 .ends

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import codes, held, linearity, offset, post, spectrum, wakeup
+from meas import codes, held, kickback, linearity, offset, post, spectrum, wakeup
 from meas.wave import RecordError, crossings, read
 
 CASES = Path(__file__).parent / "cases"
@@ -41,6 +41,59 @@ def test_offset_and_gain_error_have_their_sign_and_size():
     found = figures("ramp", "ramp_offset_gain")
     assert found["offset_lsb"] == pytest.approx(0.5, abs=0.05)
     assert found["gain_error_lsb"] == pytest.approx(3.2, abs=0.3)
+
+
+def test_fine_output_of_an_ideal_pipeline_is_the_ideal_line():
+    # 0.5 V at MDAC3's output with its stages' and flash's counts: the code plus 5 flash LSBs less the count
+    fine = linearity.fine_output([40, 33], [7, 6], [0.32, 0.25], 0.0)
+    assert fine == pytest.approx([40 - 7 + 3.2 + 3.5, 33 - 6 + 2.5 + 3.5])
+    inputs = np.linspace(-0.38, 0.38, 61)
+    assert linearity.fine_fit(inputs, 31.5 + inputs / linearity.LSB) == pytest.approx((0, 0), abs=1e-9)
+
+
+def test_flash_offset_enters_the_fine_output_in_flash_lsbs():
+    thresholds = linearity.FLASH_NOMINAL + 0.005
+    assert linearity.flash_offset(thresholds) == pytest.approx(0.005)
+    shifted = linearity.fine_output([32], [4], [0.0], linearity.flash_offset(thresholds))
+    assert shifted - linearity.fine_output([32], [4], [0.0], 0.0) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        linearity.flash_offset(thresholds[:6])
+    with pytest.raises(ValueError):
+        linearity.fine_output([32], [8], [0.0], 0.0)
+
+
+def test_fine_ramp_recovers_offset_and_gain():
+    # converter with +0.3 LSB offset and -0.6 LSB gain error; its codes alone give 0.295 and -0.757
+    inputs, found, count, flash_input = post.ramp_fine(CASES / "fine_offset_gain.txt")
+    assert len(inputs) == 128 and set(count) == set(range(8))
+    offset_lsb, gain_lsb = linearity.fine_fit(inputs, linearity.fine_output(found, count, flash_input, 0.0))
+    assert offset_lsb == pytest.approx(0.3, abs=0.01)
+    assert gain_lsb == pytest.approx(-0.6, abs=0.01)
+
+
+def test_fine_ramp_without_a_flash_column_fails(tmp_path):
+    for suffix in (".txt", ".par"):
+        (tmp_path / f"ramp{suffix}").write_text((CASES / f"fine_offset_gain{suffix}").read_text())
+    with pytest.raises(RecordError):
+        post.ramp_fine(tmp_path / "ramp.txt")
+    lines = (CASES / "fine_offset_gain_fine.txt").read_text().splitlines()
+    # xdut.r3n is the fifth column
+    (tmp_path / "ramp_fine.txt").write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:])
+                                                      for line in lines) + "\n")
+    with pytest.raises(RecordError):
+        post.ramp_fine(tmp_path / "ramp.txt")
+
+
+def test_fine_ramp_without_its_strobe_fails(tmp_path):
+    for suffix in (".txt", ".par"):
+        (tmp_path / f"ramp{suffix}").write_text((CASES / f"fine_offset_gain{suffix}").read_text())
+    lines = (CASES / "fine_offset_gain_fine.txt").read_text().splitlines()
+    # the strobe's column held low
+    rows = [line.split() for line in lines[1:]]
+    text = [lines[0]] + [" ".join(row[:2] + ["0"] + row[3:]) for row in rows]
+    (tmp_path / "ramp_fine.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(RecordError):
+        post.ramp_fine(tmp_path / "ramp.txt")
 
 
 def test_missing_codes_lists_the_gaps_only():
@@ -251,3 +304,42 @@ def test_one_record_serves_two_wakeups(tmp_path, monkeypatch, capsys):
 def test_no_side_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "ramp"]) == 1
+
+
+# charge drawn from the column
+
+def kickback_case():
+    record = read(CASES / "kickback_400ff.txt", ["clk", "vinp", "vinn", "pinp", "pinn"])
+    par = post.parameters(CASES / "kickback_400ff.par")
+    return record, par
+
+
+def test_input_capacitance_and_charge_per_sample():
+    record, par = kickback_case()
+    found = kickback.figures(record["time"], record["clk"], (record["vinp"], record["vinn"]),
+                             (record["pinp"], record["pinn"]), par["rsource"], par["csource"], par["vdd"], par["first"])
+    # 400 fF, and the largest step of the 61-cycle tone between samples: 0.39 V x sin(pi x 61/128) per side
+    assert found["input_cap_ff"] == pytest.approx(400, rel=0.01)
+    largest = 400e-15 * 0.39 * np.sin(np.pi * 61 / 128)
+    assert found["kickback_max_fc"] == pytest.approx(1e15 * largest, rel=0.02)
+
+
+def test_column_capacitor_is_not_counted_as_input():
+    # taking the column's 1 pF for the converter's would give 1.4 pF; a sign slip in its term gives -0.6 pF
+    record, par = kickback_case()
+    found = kickback.figures(record["time"], record["clk"], (record["vinp"], record["vinn"]),
+                             (record["pinp"], record["pinn"]), par["rsource"], 0.0, par["vdd"], par["first"])
+    assert found["input_cap_ff"] == pytest.approx(1400, rel=0.01)
+
+
+def test_sine_without_its_source_network_fails(tmp_path):
+    (tmp_path / "sine.txt").write_text((CASES / "sine_ideal.txt").read_text())
+    (tmp_path / "sine.par").write_text("vdd 1.2\nfirst 1.5e-07\ncount 128\ncycles 61\n")
+    done = subprocess.run([sys.executable, "-m", "meas.post", "sine", str(tmp_path / "sine.txt")],
+                          capture_output=True, text=True, cwd=Path(__file__).parents[1])
+    assert done.returncode == 1 and "rsource" in done.stderr
+
+
+def test_sine_without_pin_columns_fails():
+    with pytest.raises(RuntimeError, match="pinp"):
+        figures("sine", "ramp_ideal")

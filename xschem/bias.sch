@@ -122,3 +122,29 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l81 lab=k}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l82 lab=vss}
 T {pulls vbp down, about 0.1 mA} 1260 590 0 0 0.2 0.2 {}
 T {The kick ends by itself when vbn comes up, so it draws nothing once the lines are settled. Without IBIAS it still starts the lines.} 0 900 0 0 0.2 0.2 {}
+T {Estimated wire loads, 0.15 fF/um} 1900 -120 0 0 0.35 0.35 {}
+T {pdb to the cut switches: ~15 um} 1900 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=Cw0 model=cparasitic C=2.25f spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=lw0 lab=pdb}
+C {devices/lab_pin.sym} 1900 30 0 0 {name=lw1 lab=vss}
+T {stack nodes: ~3 um} 1900 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 160 0 0 {name=Cw1 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 1900 130 0 0 {name=lw2 lab=nsw1}
+C {devices/lab_pin.sym} 1900 190 0 0 {name=lw3 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 160 0 0 {name=Cw2 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 2020 130 0 0 {name=lw4 lab=nsw2}
+C {devices/lab_pin.sym} 2020 190 0 0 {name=lw5 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2140 160 0 0 {name=Cw3 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 2140 130 0 0 {name=lw6 lab=psw1}
+C {devices/lab_pin.sym} 2140 190 0 0 {name=lw7 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2260 160 0 0 {name=Cw4 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 2260 130 0 0 {name=lw8 lab=psw2}
+C {devices/lab_pin.sym} 2260 190 0 0 {name=lw9 lab=vss}
+T {kick-start: ~5 um} 1900 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 320 0 0 {name=Cw5 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 1900 290 0 0 {name=lw10 lab=k}
+C {devices/lab_pin.sym} 1900 350 0 0 {name=lw11 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 320 0 0 {name=Cw6 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 2020 290 0 0 {name=lw12 lab=kx}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=lw13 lab=vss}
+T {Internal nets only; the block that wires the ports loads them.} 1900 -80 0 0 0.2 0.2 {}

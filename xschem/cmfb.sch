@@ -175,3 +175,4 @@ C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=p2b}
 C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=init}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vss}
+T {No estimated wire loads inside: the cell is also drawn in the S/H or MDAC1, whose LVS refuses a cparasitic. Its internal nets are a few um; the block that wires its ports loads them.} -400 -200 0 0 0.2 0.2 {}

@@ -142,3 +142,4 @@ C {devices/iopin.sym} -300 180 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=vss}
 T {DAC select of a 1.5-bit stage: each level's switch closes only in the amplify phase (pa)} -300 -100 0 0 0.25 0.25 {}
 T {Decisions come from the comparators' SR latches; with pa low every DAC switch is open} -300 -130 0 0 0.25 0.25 {}
+T {No estimated wire loads inside: the cell is also drawn in the S/H or MDAC1, whose LVS refuses a cparasitic. Its internal nets are a few um; the block that wires its ports loads them.} -300 -170 0 0 0.2 0.2 {}

@@ -29,13 +29,13 @@ C {devices/lab_pin.sym} -20 480 0 1 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdd}
 T {matched to M1} 90 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=ML1 l=1.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=ML1 l=0.8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=o1p}
 C {devices/lab_pin.sym} -20 640 0 1 {name=l18 lab=cm1}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=s1p}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 lab=vss}
-T {load, 9 um2} 90 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=ML2 l=1.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load, 16 um2, W/L 25: o1 ~0.1 V lower than at 6u/1.5u, for the pair and the NMOS stack; area for the offset} 90 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=ML2 l=0.8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l21 lab=o1n}
 C {devices/lab_pin.sym} -20 800 0 1 {name=l22 lab=cm1}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l23 lab=s1n}
@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 0 1410 0 0 {name=l31 lab=o1n}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l32 lab=cm1}
 T {matched to RS1} 90 1420 0 0 0.2 0.2 {}
 T {Output stage} 480 -120 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M6P l=1.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M6P l=0.8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l33 lab=k6p}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l34 lab=o1p}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l35 lab=s6p}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l36 lab=vss}
 T {4 x ML1: 4 x the load current} 610 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=M6N l=1.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=M6N l=0.8u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 0 {name=l37 lab=k6n}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l38 lab=o1n}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l39 lab=s6n}
@@ -120,15 +120,15 @@ C {devices/lab_pin.sym} 500 1600 0 1 {name=l70 lab=vbp}
 C {devices/lab_pin.sym} 540 1570 0 0 {name=l71 lab=h3}
 C {devices/lab_pin.sym} 540 1600 0 0 {name=l72 lab=vdd}
 T {fixed part} 610 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1760 0 0 {name=RZP w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1760 0 0 {name=RZP w=1e-6 l=37.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 1730 0 0 {name=l73 lab=o1p}
 C {devices/lab_pin.sym} 520 1790 0 0 {name=l74 lab=zp}
-T {nulling resistor ~12 kOhm: zero near the second pole} 610 1740 0 0 0.2 0.2 {}
+T {nulling resistor ~10 kOhm: zero near the second pole; (Rz - 1/gm6) gm6 as with the 1.5u driver and 12 kOhm, so the loop crosses where it did} 610 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1920 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1890 0 0 {name=l75 lab=zp}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l76 lab=outp}
 T {Miller 0.6 pF} 610 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2080 0 0 {name=RZN w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2080 0 0 {name=RZN w=1e-6 l=37.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 2050 0 0 {name=l77 lab=o1n}
 C {devices/lab_pin.sym} 520 2110 0 0 {name=l78 lab=zn}
 T {matched to RZP} 610 2060 0 0 0.2 0.2 {}
@@ -155,10 +155,10 @@ C {devices/lab_pin.sym} 1020 320 0 1 {name=l90 lab=vcas2}
 C {devices/lab_pin.sym} 1060 350 0 0 {name=l91 lab=sd2}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l92 lab=vss}
 T {cascode bias} 1130 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=RD2 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=RD2 w=0.5e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1040 450 0 0 {name=l93 lab=sd2}
 C {devices/lab_pin.sym} 1040 510 0 0 {name=l94 lab=vss}
-T {~40 kOhm: lifts vcas2 by the degeneration drop} 1130 460 0 0 0.2 0.2 {}
+T {~29 kOhm: driver ~50 mV over its vdsat at 0.6 V out (typ); higher starves the cascode at 0.4 V out} 1130 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 610 0 0 {name=l95 lab=o1p}
 C {devices/lab_pin.sym} 1020 640 0 1 {name=l96 lab=pd}
@@ -188,7 +188,7 @@ C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=pd}
 C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vss}
 T {vbn and init are not used inside: the stage holds the amplifier off through pd during init} -400 260 0 0 0.2 0.2 {}
-T {Estimated wire loads} 1500 -120 0 0 0.35 0.35 {}
+T {Estimated wire loads, 0.15 fF/um: 5 to 33 um a net; the stage loads the ports} 1500 -120 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 1540 0 0 0 {name=Cw0 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -30 0 0 {name=l200 lab=o1p}
 C {devices/lab_pin.sym} 1540 30 0 0 {name=l201 lab=vss}
@@ -234,6 +234,9 @@ C {devices/lab_pin.sym} 1540 1590 0 0 {name=l227 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1540 1680 0 0 {name=Cw14 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1540 1650 0 0 {name=l228 lab=vcas2}
 C {devices/lab_pin.sym} 1540 1710 0 0 {name=l229 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 1800 0 0 {name=Cw15 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1540 1770 0 0 {name=l230 lab=cmfb}
+C {sg13g2_pr/cap_cpara.sym} 1540 1800 0 0 {name=Cw15 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1770 0 0 {name=l230 lab=h2}
 C {devices/lab_pin.sym} 1540 1830 0 0 {name=l231 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1540 1920 0 0 {name=Cw16 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1890 0 0 {name=l232 lab=sd2}
+C {devices/lab_pin.sym} 1540 1950 0 0 {name=l233 lab=vss}

@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} -20 1120 0 1 {name=l30 lab=cm1}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 20 1120 0 0 {name=l32 lab=vdd}
 T {matched to ML1} 90 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=RS1 w=0.5e-6 l=290e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=RS1 w=0.5e-6 l=144.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1250 0 0 {name=l33 lab=o1n}
 C {devices/lab_pin.sym} 0 1310 0 0 {name=l34 lab=cm1}
-T {CM sense, ~150 kOhm: loads act as diodes for CM only} 90 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RS2 w=0.5e-6 l=290e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CM sense, ~75 kOhm: loads act as diodes for CM only; at 150 kOhm the extracted cm1 node cost the CM loop 13 deg} 90 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RS2 w=0.5e-6 l=144.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l35 lab=o1p}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l36 lab=cm1}
 T {matched to RS1} 90 1420 0 0 0.2 0.2 {}
@@ -104,15 +104,15 @@ C {devices/lab_pin.sym} 500 960 0 1 {name=l62 lab=pdb}
 C {devices/lab_pin.sym} 540 990 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 540 960 0 0 {name=l64 lab=vss}
 T {PD footer, < 20 mV at 260 uA} 610 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1120 0 0 {name=RZP w=1e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1120 0 0 {name=RZP w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 1090 0 0 {name=l65 lab=o1n}
 C {devices/lab_pin.sym} 520 1150 0 0 {name=l66 lab=zp}
-T {nulling resistor ~1.2 kOhm > 1/gm6: LHP zero} 610 1100 0 0 0.2 0.2 {}
+T {nulling resistor ~1.9 kOhm > 1/gm6: LHP zero near the output pole} 610 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1280 0 0 {name=CCP model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1250 0 0 {name=l67 lab=zp}
 C {devices/lab_pin.sym} 520 1310 0 0 {name=l68 lab=outp}
 T {Miller 1.2 pF: GBW ~75 MHz} 610 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1440 0 0 {name=RZN w=1e-6 l=4.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1440 0 0 {name=RZN w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 1410 0 0 {name=l69 lab=o1p}
 C {devices/lab_pin.sym} 520 1470 0 0 {name=l70 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 520 1600 0 0 {name=CCN model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}

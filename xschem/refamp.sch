@@ -162,3 +162,53 @@ C {sg13g2_pr/rppd.sym} 700 -800 0 0 {name=RDB w=0.5u l=10u model=rppd body=vss s
 C {devices/lab_pin.sym} 700 -830 2 0 {name=l93 lab=s1b}
 C {devices/lab_pin.sym} 700 -770 2 0 {name=l94 lab=s2}
 T {~5.5 kOhm: pair Gm x4.5 while boost is high, for a faster start-up loop; no current flows in it at balance, so releasing it moves nothing} 760 -810 0 0 0.2 0.2 {}
+T {Estimated wire loads, 0.15 fF/um} 2900 -120 0 0 0.35 0.35 {}
+T {pair sources across RD: ~20 um} 2900 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 0 0 0 {name=Cw0 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 -30 0 0 {name=lw0 lab=s1}
+C {devices/lab_pin.sym} 2900 30 0 0 {name=lw1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3020 0 0 0 {name=Cw1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=lw2 lab=s2}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=lw3 lab=vss}
+T {pair drains to RC, RC2: ~15 um} 2900 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 160 0 0 {name=Cw2 model=cparasitic C=2.25f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 130 0 0 {name=lw4 lab=m1d}
+C {devices/lab_pin.sym} 2900 190 0 0 {name=lw5 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3020 160 0 0 {name=Cw3 model=cparasitic C=2.25f spiceprefix=X}
+C {devices/lab_pin.sym} 3020 130 0 0 {name=lw6 lab=a}
+C {devices/lab_pin.sym} 3020 190 0 0 {name=lw7 lab=vss}
+T {mirror and Cc nodes: ~20 um} 2900 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 320 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 290 0 0 {name=lw8 lab=n1}
+C {devices/lab_pin.sym} 2900 350 0 0 {name=lw9 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3020 320 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 3020 290 0 0 {name=lw10 lab=g}
+C {devices/lab_pin.sym} 3020 350 0 0 {name=lw11 lab=vss}
+T {pass gate: ~20 um} 2900 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 480 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 450 0 0 {name=lw12 lab=pg}
+C {devices/lab_pin.sym} 2900 510 0 0 {name=lw13 lab=vss}
+T {stack and filter nodes: ~5 um} 2900 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 640 0 0 {name=Cw7 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 610 0 0 {name=lw14 lab=x3}
+C {devices/lab_pin.sym} 2900 670 0 0 {name=lw15 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3020 640 0 0 {name=Cw8 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 3020 610 0 0 {name=lw16 lab=x4}
+C {devices/lab_pin.sym} 3020 670 0 0 {name=lw17 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3140 640 0 0 {name=Cw9 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 3140 610 0 0 {name=lw18 lab=sg}
+C {devices/lab_pin.sym} 3140 670 0 0 {name=lw19 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3260 640 0 0 {name=Cw10 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 3260 610 0 0 {name=lw20 lab=nrn}
+C {devices/lab_pin.sym} 3260 670 0 0 {name=lw21 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3380 640 0 0 {name=Cw11 model=cparasitic C=0.75f spiceprefix=X}
+C {devices/lab_pin.sym} 3380 610 0 0 {name=lw22 lab=s1b}
+C {devices/lab_pin.sym} 3380 670 0 0 {name=lw23 lab=vss}
+T {local inverters: ~10 um} 2900 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 800 0 0 {name=Cw12 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 2900 770 0 0 {name=lw24 lab=pdb}
+C {devices/lab_pin.sym} 2900 830 0 0 {name=lw25 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3020 800 0 0 {name=Cw13 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 3020 770 0 0 {name=lw26 lab=boostb}
+C {devices/lab_pin.sym} 3020 830 0 0 {name=lw27 lab=vss}
+T {Internal nets only; the block that wires the ports loads them.} 2900 -80 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ E {}
 T {clk high evaluates, low resets, no static current. Input switches open while clk is high. ol falls first when inp+refn > inn+refp.} -300 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MT l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=clkd}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
 T {tail 1.5u: input pair near weak inversion, latch offset referred x0.5} 140 145 0 0 0.2 0.2 {}
@@ -195,3 +195,15 @@ C {devices/opin.sym} -300 0 0 0 {name=p6 lab=outp}
 C {devices/opin.sym} -300 20 0 0 {name=p7 lab=outn}
 C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 60 0 0 {name=p9 lab=vss}
+T {No estimated wire loads inside: the cell is also drawn in the S/H or MDAC1, whose LVS refuses a cparasitic. Its internal nets are a few um; the block that wires its ports loads them.} -300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MCI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=l1001 lab=clkd}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l1002 lab=clkb}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=l1003 lab=vss}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l1004 lab=vss}
+T {tail drive, one inverter after clkb: the pair conducts only once the NMOS isolation halves are open} 140 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1400 0 0 {name=MCP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l1005 lab=vdd}
+C {devices/lab_pin.sym} 440 1400 0 0 {name=l1006 lab=clkb}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l1007 lab=clkd}
+C {devices/lab_pin.sym} 480 1400 0 0 {name=l1008 lab=vdd}

@@ -8,7 +8,7 @@ T {clk high evaluates, low resets, no static current. ol falls first when inp+re
 T {Mid-scale comparator. The reference pair is a quarter of the signal pair, so its mismatch adds only 25 % to the variance; the cell compares (inp-inn) with (refp-refn)/4 and is used with refp = refn only.} -300 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=clkd}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
 T {tail 2u for the larger pair} 140 145 0 0 0.2 0.2 {}
@@ -196,3 +196,61 @@ C {devices/opin.sym} -300 0 0 0 {name=p6 lab=outp}
 C {devices/opin.sym} -300 20 0 0 {name=p7 lab=outn}
 C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 60 0 0 {name=p9 lab=vss}
+T {Estimated wire loads, 0.15 fF/um} 2400 -120 0 0 0.35 0.35 {}
+T {pair drains, tail: ~8 um (larger pair)} 2400 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=Cw0 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=lw0 lab=xl}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=lw1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=Cw1 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=lw2 lab=xr}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=lw3 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 0 0 0 {name=Cw2 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2640 -30 0 0 {name=lw4 lab=tail}
+C {devices/lab_pin.sym} 2640 30 0 0 {name=lw5 lab=vss}
+T {latch: ~8 um} 2400 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 160 0 0 {name=Cw3 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 130 0 0 {name=lw6 lab=ol}
+C {devices/lab_pin.sym} 2400 190 0 0 {name=lw7 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 160 0 0 {name=Cw4 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 130 0 0 {name=lw8 lab=or}
+C {devices/lab_pin.sym} 2520 190 0 0 {name=lw9 lab=vss}
+T {SR latch stacks: ~3 um} 2400 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 320 0 0 {name=Cw5 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 290 0 0 {name=lw10 lab=sp}
+C {devices/lab_pin.sym} 2400 350 0 0 {name=lw11 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 320 0 0 {name=Cw6 model=cparasitic C=0.45f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 290 0 0 {name=lw12 lab=sn}
+C {devices/lab_pin.sym} 2520 350 0 0 {name=lw13 lab=vss}
+T {held gates, switch to hold cap and pair: ~12 um} 2400 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 480 0 0 {name=Cw7 model=cparasitic C=1.8f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 450 0 0 {name=lw14 lab=gip}
+C {devices/lab_pin.sym} 2400 510 0 0 {name=lw15 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 480 0 0 {name=Cw8 model=cparasitic C=1.8f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 450 0 0 {name=lw16 lab=gin}
+C {devices/lab_pin.sym} 2520 510 0 0 {name=lw17 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 480 0 0 {name=Cw9 model=cparasitic C=1.8f spiceprefix=X}
+C {devices/lab_pin.sym} 2640 450 0 0 {name=lw18 lab=grp}
+C {devices/lab_pin.sym} 2640 510 0 0 {name=lw19 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2760 480 0 0 {name=Cw10 model=cparasitic C=1.8f spiceprefix=X}
+C {devices/lab_pin.sym} 2760 450 0 0 {name=lw20 lab=grn}
+C {devices/lab_pin.sym} 2760 510 0 0 {name=lw21 lab=vss}
+T {switch drive: ~20 um} 2400 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 640 0 0 {name=Cw11 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 610 0 0 {name=lw22 lab=clkb}
+C {devices/lab_pin.sym} 2400 670 0 0 {name=lw23 lab=vss}
+T {Internal nets only; the block that wires the ports loads them.} 2400 -80 0 0 0.2 0.2 {}
+T {tail drive: ~8 um} 2520 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 640 0 0 {name=Cw12 model=cparasitic C=1.2f spiceprefix=X}
+C {devices/lab_pin.sym} 2520 610 0 0 {name=lw24 lab=clkd}
+C {devices/lab_pin.sym} 2520 670 0 0 {name=lw25 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MCI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=l1041 lab=clkd}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l1042 lab=clkb}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=l1043 lab=vss}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l1044 lab=vss}
+T {tail drive, one inverter after clkb: the pair conducts only once the NMOS isolation halves are open} 140 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1400 0 0 {name=MCP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l1045 lab=vdd}
+C {devices/lab_pin.sym} 440 1400 0 0 {name=l1046 lab=clkb}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l1047 lab=clkd}
+C {devices/lab_pin.sym} 480 1400 0 0 {name=l1048 lab=vdd}

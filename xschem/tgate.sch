@@ -22,3 +22,4 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=enb}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vss}
+T {Every net is a port: its wire load is the parent's (estimated in a schematic block, extracted in a drawn one)} -200 -340 0 0 0.25 0.25 {}

@@ -20,62 +20,9 @@ power-down within a microsecond, so that an accelerator can switch it off betwee
 ```
 
 D = 16 d1 + 8 d2 + 4 d3 + f, where dk is the thermometer count of stage k (0 to 2) and f the count of the
-flash (0 to 7). One LSB is 12.5 mV; full scale is +-0.4 V differential around a 0.6 V common mode.
-
-## How it works
-
-The S/H samples in p1 (CLK high) with its OTA in unity feedback, so the OTA's offset is stored on the sampling
-capacitors (4 x 100 fF a side) together with the input. The feedback switch opens on the early phase p1e, one
-inverter before the input switch, so the charge it injects does not depend on the signal. In p2 the capacitors
-are flipped to the output. Three flip-around 1.5-bit MDACs (gain 2, thresholds at +-0.1 V differential) and a 3-bit
-flash follow. MDAC1 stores its own offset the same way: while it samples, its amplifier (NMOS input, like the
-S/H's) is in unity feedback with the summing nodes on its outputs. MDAC2 and MDAC3 use a PMOS-input amplifier with
-degenerated loads and a small pair, so its offset reaches the input divided by 4 and 8 times its feedback factor.
-
-Each comparator strobes on an early phase, when the stage it reads has just been sampled by the next one, and the
-stage it reads stays in amplify for an RC extension of 3 to 5.5 ns more, so that every decision is complete at
-least 2 ns before its input moves (design runs of `clkgen_block.sp` at the three corners, schematic;
-figures in `doc/blocks.md`). While deciding, a comparator holds its four gates on switches and local caps,
-so the reference taps see only the switches' charge. Each decision leaves on its own SR latch and is registered by
-the correction logic half a cycle after it is made. The logic adds the overlapping bits, so a stage decision may
-be wrong by up to +-0.1 V without a code error.
-
-The S/H and MDAC1 are drawn (`layout/sh.py`, `layout/mdac1.py`): their capacitors are common-centroid arrays with a
-ring of dummies, their amplifier input pairs interdigitated, and every converter bench simulates their extracted
-netlists. The other blocks are simulated from their schematics with estimated wire loads.
-
-The real-number model (`model/`, SystemVerilog run in Icarus) has one module a block: the S/H with its gain,
-offset, bow and sampled noise, each MDAC with its fitted Cs/Cf, offset and DAC levels, and the comparator
-thresholds. The model bench (`benches/model.sh`) runs short block decks (`benches/model_*.sp`) at the corner and
-mismatch sample, fits the parameters (`meas/model.py`), and converts a 1024-point near-Nyquist tone through
-`rtl/correct.sv`; the ramp bench runs the model on its own ramp to compare offset and gain with the transistors.
-The correction logic has a self-checking bench around the model and a reset test (`benches/logic.sh`), and goes
-through the kit's stock OpenROAD flow (`flow/run.sh`).
-
-| port | direction | what it is |
-|---|---|---|
-| VINP, VINN | in | differential input, 0.6 V common mode, +-0.4 V full scale |
-| VREF | in | 0.4 V reference (gates only) |
-| IBIAS | in | 1 uA bias current, sunk from a source at VDD |
-| CLK | in | 10 MHz, 50 % duty; must run whenever PD is low |
-| PD | in | power-down, active high; entry is asynchronous, release is synchronised to CLK |
-| s1_1 .. s3_0, f0 .. f6 | out | raw stage and flash decisions (to the correction logic) |
-| CKO | out | the logic's clock, buffered from the p1 phase |
-| RUN | out | PD release after two flops on CLK; the logic counts VALID from it |
-| D[5:0], VALID | out (logic) | output code and its valid flag |
-
-The sampling instant is the falling CLK edge. D for that sample appears on the third rising CLK edge after it and
-stays for one period. After a PD release, VALID rises eight CKO rising edges after RUN (about 900 ns after the
-release at 10 MHz), and every code shown under VALID is within 1 LSB of its settled value in the wake-up bench
-(every corner of the whole run named under Results).
-
-In power-down the OTAs, comparators, clock drivers and reference amplifiers are cut, VREFP and VREFN are clamped to
-VSS, and only the bias diode (the 1 uA of IBIAS) and leakage remain. After release, init holds every OTA off with
-its outputs and summing nodes tied to VCM and its CMFB capacitors preset, for two clock cycles after the
-synchronised release, while the references start with boosted amplifiers. With the references of this revision,
-VCM is up before init ends. Each NMOS-input amplifier (S/H and MDAC1) bleeds about 2.5 uA from each first-stage
-output, so that it can never rest with its outputs low: without it the S/H came out of init at slow with its
-outputs at 0.17 V and stayed there (`doc/failures.md`).
+flash (0 to 7). One LSB is 12.5 mV; full scale is +-0.4 V differential around a 0.6 V common mode. How the
+converter works, its phases, power-down and wake-up are explained in `doc/design.md`; the pins, timing and key
+parameters are in the datasheet, `doc/datasheet.md`.
 
 ## Results
 
@@ -122,50 +69,14 @@ phases spreads by 2.05 / 1.72 / 2.85 mV over the ramp, a little over the 2 mV th
 `doc/datasheet_figures.md` has every printed figure of the run (`make datasheet`), and `doc/plots/` its plots
 (`make plots`): the ramp with DNL and INL, the transistor and model spectra, the offset histogram and the wake-up.
 The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/mdac1_layout.png` (MDAC1,
-283 x 519 um).
-
-### Simulation time
-
-The whole CI of commit f038e84 took 4729 s (79 minutes) on 8 cores here: the converter's spec check 4541 s, its
-two planted faults 182 s. The same circuits' CI took 4832 s here (commit 5325270) and 5529 s on the landing
-machine, 1.14 times as long; at that ratio this run would take about 90 minutes there, at the aim, so CI time
-stays an open risk (`doc/failures.md`, fourth cut). A second whole `.ci/run` in a clean clone, of commit 36f6c44
-(documents and the datasheet's table generator changed), gave the same figures in 4451 s (spec check 4230 s, faults
-215 s; the sine started at 52.7 minutes), which shows how much the same run varies here. Minutes of each bench in this run, from its run folders
-(from the birth of each run's log to its last write, so wall time with the other runs sharing the cores); the
-run's report.json gives the spec check's time as a whole and no time for each bench:
-
-| bench | runs | minutes in all | longest run |
-|---|---|---|---|
-| offset | 60 | 258 | 5.4 |
-| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 115 | 3.8 |
-| ramp (transistors, then the model on the same ramp) | 3 | 65 | 22.5 |
-| sine | 1 | 19 | 19.0 |
-| wakeup | 3 | 16 | 5.6 |
-| sh_linearity | 3 | 15 | 5.5 |
-| pd, power | 2 | 6 | 3.0 |
-| stability | 3 | 2.6 | 1.1 |
-| flow | 1 | 1.3 | 1.3 |
-| logic | 1 | under 0.1 | |
-
-About 500 run-minutes in all. The sine run, the longest, starts only after the 30 model runs (the
-specification's row order), here at 56.7 minutes, and ran alone for most of its 19 minutes; the drawn blocks'
-configurations (up to 15 minutes on two cores each) now start with it, at the lowest priority, in the cores that it
-leaves idle, and the three model runs without mismatch, the project's row, run there too. In the run of commit
-5325270, where they started at once with the converter's, the sine started at 58.4 minutes. The
-model's planted fault is judged on those three runs (181 s); on the 30-sample sndr row its rerun would take about
-13 minutes. Integration and tolerance settings that were tried and dropped, because they stopped runs or moved
-figures, are in `doc/failures.md`. The converter decks and the model's S/H and MDAC1 deck use trapezoidal
-integration (side by side on the offset deck at typ, one thread each: 410 to 242 CPU-s against gear, the same codes
-and offset, within 33 uV at the input; the whole CI of commit ea78e2b, on gear, had stopped at its 120-minute
-limit). Every run of this whole run went through.
+293 x 522 um).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make typ` | builds the netlists, the drawn blocks' layouts and the co-simulated logic, digitises a ramp and a coherent sine at the typical corner (`signoff sim`, about 30 minutes), and writes `build/ramp.png` (codes with DNL and INL) and `build/sine_spectrum.png` |
-| `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`: the converter in the foreground, the drawn S/H and MDAC1 from the start of the converter's sine run on, on two cores each at the lowest priority (their output printed once they end), then prints `signoff/pending` |
+| `make test` | runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`: the converter in the foreground, the drawn S/H and MDAC1 from the converter's stability runs on, on three cores each (their output printed once they end), then prints `signoff/pending` |
 | `make pytest` | the measurement tests alone |
 | `make logic` | the correction logic's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the correction logic through the kit's stock OpenROAD flow, timed at slow and fast, and its plot |
@@ -188,16 +99,18 @@ Python in `PYTHON_EXE`), Magic and netgen (used by `signoff` for extraction and 
 ## Documents
 
 `doc/datasheet.md` is the datasheet, with `doc/datasheet_figures.md` generated from the last whole sign-off run
-(`make datasheet`). `doc/design_review.rst` keeps every review finding (R1 to R25 and the cases of the second
+(`make datasheet`). `doc/design.md` explains how the converter works, its phases, power-down and wake-up, and
+`doc/simulation_time.md` keeps the time of each bench in the whole runs. `doc/design_review.rst` keeps every review finding (R1 to R39 and the cases of the second
 reading of the plan) with its test or run and status; `doc/failures.md` the design failures met so far, each with
 its cause and fix; `doc/blocks.md` the figures of the block benches, and `doc/crossings.md` those at the crossings
 of the specification's ranges, with what misses there.
 
 ## Open work
 
-`signoff/pending` lists every open item with its reason: the parts of the model that borrow instead of simulate
-(stage comparator offsets, MDAC3's own deck, separate finite-gain and settling terms), and the blocks that miss a
-budget or a row at a crossing (MDAC1's gain error at fast, 1.08 V, 85 C, MDAC1 and MDAC2 settling at 85 C) or have
-not been run there (the wake-up at ss, 1.08 V, 85 C). The review findings that are still open are marked so in
-`doc/design_review.rst`. CI time is at the 90-minute aim on the landing machine by the ratio seen so far (see
-Simulation time).
+`signoff/pending` lists every open item with its reason: the model's split of each MDAC's finite gain from its
+capacitor ratio, MDAC1's gain error and settling at two crossings of the specification's ranges, the output
+common mode of the S/H and MDAC1 (the project's row output_cm), MDAC3's overshoot, the MDAC2/3 amplifier's
+headroom at the bottom of its swing, the DAC select's wait for its comparator, and the drawn blocks' antenna
+ratios and areas. The review findings that are still open are marked so in `doc/design_review.rst`. CI time is
+over its 90-minute aim: the whole run of commit 258d64b spent 98 minutes in the converter's spec check alone; the
+time of each bench in the whole runs is in `doc/simulation_time.md`.

@@ -29,8 +29,8 @@ are short or stacked.
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| comparator decision at 1 mV behind its gate isolation (`comparator_block.sp`) | 0.91 ns | 1.53 ns | 0.77 ns | `make blocks` |
-| comparator threshold error at 100 mV, hysteresis | 0.006 mV, 0.78 mV | 0.04 mV, 1.32 mV | 0.01 mV, 1.55 mV | `make blocks` |
+| comparator decision at 1 mV behind its gate isolation (`comparator_block.sp`), tail one inverter after clkb | 1.05 ns | 1.72 ns | 0.89 ns | `signoff sim` with the tail change (0.91 / 1.53 / 0.77 ns before it, `make blocks`) |
+| comparator threshold error at 100 mV, hysteresis | 0.005 mV, 0.78 mV | 0.04 mV, 1.33 mV | 0.01 mV, 1.56 mV | `signoff sim` with the tail change |
 | late-phase extension after the strobe (`clkgen_block.sp`) | 3.90 ns | 5.53 ns | 3.06 ns | design run |
 | reader's decision behind 20 kOhm, in the clock bench | 1.17 ns | 1.74 ns | 1.00 ns | design run |
 | decision margin (extension less decision; at least 1 ns) | 2.73 ns | 3.80 ns | 2.06 ns | design run |
@@ -76,8 +76,42 @@ has not been run for this revision.
 
 | source | typ sigma | slow sigma | fast sigma | at the converter input (typ) |
 |---|---|---|---|---|
-| MDAC2/3 amplifier (`ota_mdac_offset.sp`) | 1.02 mV | 0.99 mV | 1.04 mV | MDAC2 0.77 mV, MDAC3 0.39 mV (beta 0.33) |
+| MDAC2/3 amplifier (`ota_mdac_offset.sp`; 20 samples, after the headroom change) | 0.99 mV | 0.95 mV | 1.03 mV | MDAC2 0.75 mV, MDAC3 0.38 mV (beta 0.33) |
 | MDAC1 stage with offset storage (`mdac1_offset.sp`, schematic) | 0.34 mV | 0.25 mV | 0.44 mV | 0.34 mV |
 
 The kit's PMOS pair mismatch came out near 3.9 mV um/sqrt(WL) in these runs, against the 3.1 that the budget
 assumed, so the 18 um2 pair of the MDAC2/3 amplifier gives 0.93 mV instead of 0.73 mV.
+
+## After the wire loads
+
+The estimated wire loads on every schematic net (commit 2ddc6df for the references, f2432f2 for the rest) moved
+these figures at typ, schematic, from a copy of the tree before them to the tree after them. The other tables
+above are from the earlier circuits and have not been rerun.
+
+| figure | before | after |
+|---|---|---|
+| VREFP start-up (ns), `refgen_block` | 224.5 | 227.2 (after the divider's trim; 316.1 before it) |
+| VREFP error at the end of init (mV) | 0.59 | 0.05 |
+| tap move at the strobes (mV) | 4.96 | 4.99 |
+| flash threshold error, worst (mV), `flash_block` | 1.09 | 0.78 |
+| flash decision (ns) | 0.96 | 1.05 |
+| decision margin (ns), `clkgen_block` | 2.73 | 2.66 |
+| clock generator current (uA) | 93.8 | 98.4 |
+
+## MDAC2/3 amplifier headroom
+
+`ota_mdac_headroom.sp` holds ota_mdac's outputs by a DC servo (open at 1 Hz) at 0, +-0.2 and +-0.4 V differential
+around the CM and prints the open-loop gain at each and the vds - vdsat margin of each NMOS cascode and driver
+(schematic; the worse side at +-0.4 V). Runs through `signoff sim benches/blocks.toml`, before the change (commit
+b57d809) and after it:
+
+| corner | gain at 0 (dB) | gain at +-0.4 V (dB) | cascode margin (mV) | driver margin (mV) |
+|---|---|---|---|---|
+| typ | 59.49 -> 61.87 | 55.17 -> 59.58 | -81.5 -> -40.8 | 6.0 -> 32.2 |
+| slow (ss, 1.08 V, -20 C) | 57.46 -> 60.07 | 54.22 -> 57.35 | -29.9 -> +16.2 | 6.5 -> 19.5 |
+| fast | 60.33 -> 62.67 | 52.58 -> 57.81 | -135.9 -> -104.1 | -7.9 -> 37.7 |
+| ss, 1.08 V, 85 C | 54.93 -> 58.92 | 46.43 -> 53.22 | -133.0 -> -97.2 | -22.9 -> 24.6 |
+| ff, 1.08 V, 85 C | 56.23 -> 59.12 | 48.74 -> 53.68 | -128.3 -> -97.8 | -9.1 -> 35.1 |
+| ff, 1.32 V, -20 C | 61.94 -> 63.97 | 60.13 -> 62.99 | -33.3 -> +8.3 | 18.5 -> 32.4 |
+| ss, bcs passives | 58.11 -> 60.48 | 55.23 -> 57.80 | +1.2 -> +40.0 | 3.6 -> 22.6 |
+| ff, wcs passives | 59.20 -> 62.49 | 49.60 -> 56.83 | -162.5 -> -124.8 | -23.1 -> 24.9 |

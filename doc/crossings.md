@@ -39,18 +39,24 @@ there is -0.44 %, inside the row by 0.06 %. We think the amplifier's lower bandw
 of the wcs MIM capacitors add up here, and neither is at its worst in any one of the three corners. This has not
 been confirmed with an AC run of the MDAC1 loop at these crossings.
 
-MDAC2 misses its budget (1 % of full scale) at 85 C and 1.08 V: 2.25 % at ss_hot and 2.15 % at ff_hot_low, against
-0.26 to 1.01 % at the three corners. Most of this error is static. At the end of the deck, 112 ns later, the
-residue is still 2.05 % and 1.50 % short of its ideal value, and the positive output is at 0.905 V at ss_hot, 0.18 V
-below the supply. In this deck MDAC2 has a single sampling phase after init, so its output common mode has not
-settled (about 0.72 V at ss_hot) and the output swing reaches further up than it would around 0.6 V. The most
-likely cause is again the output stage near the supply at 85 C, which the deck overstates, but until the deck has a
-few cycles ahead of the measured phase this crossing counts as a miss. Note that the typ corner is already at the
-budget (1.01 %).
+MDAC2 met its budget (1 % of full scale) at every crossing that was rerun once its deck had three
+sample-and-amplify cycles ahead of the measured phase (commit 9398479, wire loads on every schematic net). The
+first version of the deck had a single sampling phase after init, so its output common mode had not settled
+(about 0.72 V at ss_hot) and it gave 2.25 % at ss_hot and 2.15 % at ff_hot_low:
 
-VCM is furthest from its value when init ends at ss_hot, 63.2 mV low against 58.5 mV low at slow and 52.8 mV high
-at fast, and it takes 587 ns from all-zero there (569 ns at slow). The reference deck sets no limit on it, and the
-converter's wake-up bench has not been run at this crossing.
+| figure | typ | slow | fast | ss_hot | ff_hot_low |
+|---|---|---|---|---|---|
+| residue settling error at 38 ns (% of full scale) | 0.15 | -0.005 | 0.30 | 0.05 | 0.37 |
+| settled residue against the ideal (% of full scale) | 0.71 | 0.61 | 0.67 | 0.39 | 0.49 |
+| output CM against VCM at 38 ns (mV) | -22.8 | -8.5 | -19.5 | -41.3 | -36.5 |
+
+The converter's wake-up bench was run at ss_hot on the same circuits (`signoff sim signoff/safpipe6.toml wakeup
+--corner slow --at temp=85`, S/H and MDAC1 extracted): 909.5 ns for the release 2 ns after a CLK edge and 813.3 ns
+for the one before, final error 0 and no bad code under VALID, so it holds there too, although the reference deck finds VCM 63 mV low when init ends there (587 ns from all-zero). One cycle after init the
+output CM is 27 mV low (S/H), and 75, 95 and 33 mV high (MDAC1, MDAC2, MDAC3).
+
+The MDAC1 figures above were rerun on the same circuits (commit 9398479) at ss_hot, ff_hot_low and ff_wcs and
+are unchanged to the printed digit.
 
 Every other figure is within its target at every crossing, or no worse there than at the three corners. The closest
 are the non-overlap at ss_cold (2.94 ns, at most 3 ns at slow) and the decision margin at ff_hot_low (1.90 ns, at

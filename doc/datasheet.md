@@ -105,15 +105,28 @@ against 36 dB (3 of the 30 samples below 36 dB).
 | block | size | area |
 |---|---|---|
 | S/H (drawn) | 175 x 278 um | 0.049 mm2 |
-| MDAC1 (drawn) | 283 x 519 um | 0.147 mm2 |
+| MDAC1 (drawn) | 293 x 522 um | 0.153 mm2 |
 | correction logic (routed) | 112 x 112 um | 0.012 mm2 |
 
 The other blocks are not drawn yet.
 
 ## Plots
 
-| plot | generator |
-|---|---|
-| `doc/plots/sh_layout.png`, `doc/plots/mdac1_layout.png` | `make plots` (layout/plot.py on the drawn blocks) |
-| `doc/plots/correct_layout.png` | `make flow` |
-| `doc/plots/ramp.png` (codes, DNL and INL), `doc/plots/sine_spectrum.png`, `doc/plots/model_spectrum.png` (model, typ sample 1), `doc/plots/wakeup.png`, `doc/plots/offset_histogram.png` | `make plots` (meas/plots.py) from the last whole run's records, at the typical corner where a plot has one corner; the plots now in `doc/plots/` are from the whole `.ci/run` of commit f038e84 (the same files as from that of f8d8f3a) |
+The curves below are drawn by `make plots` (meas/plots.py) from the records of the last whole sign-off run, at the
+typical corner where a plot has one corner, and the layouts by layout/plot.py (`make plots`) and `make flow`.
+
+![Ramp at the typical corner: codes against input, DNL and INL](plots/ramp.png)
+
+![Spectrum of the coherent near-Nyquist sine through the transistor converter, typical corner](plots/sine_spectrum.png)
+
+![Spectrum of the model's 1024-sample tone, typical corner, first mismatch sample](plots/model_spectrum.png)
+
+![Wake-up from all-zero at the typical corner: D and VALID after the power-down release](plots/wakeup.png)
+
+![Offset over the mismatch samples at the three corners](plots/offset_histogram.png)
+
+![Drawn S/H](plots/sh_layout.png)
+
+![Drawn MDAC1](plots/mdac1_layout.png)
+
+![Correction logic, placed and routed](plots/correct_layout.png)

@@ -374,6 +374,38 @@ is about 90 minutes there, at the aim and not under it. What is left to try: a f
 accuracy about 0.9 us after release, and every converter deck starts with that pre-roll of 1 us or more), or fewer
 devices in the clock generator (190) and the flash (217).
 
+## Fifth cut: extracted loops, wire loads, the model's blocks
+
+**The S/H loops fell short once cut in the extraction.** Cut in its extracted netlist instead of the hand-made
+decks, the S/H sampling loop had 58.3 deg at fast (row 60) and its CM loop 43.3 deg at slow (row 45), from the
+stability bench at each corner. The differential loop's cause was the 4.3 um (about 1.1 kOhm) nulling resistor,
+which left the amplifier's zero near 300 MHz, above its output pole: the amplifier took 25 deg beyond its dominant
+pole at the crossover, of which the extracted load caps took about 3 deg and the feedback switch 2 deg. The CM
+loop's cause was the 150 kOhm CM sense resistors with the first stage's CM node (228 fF of gates and 63 fF
+extracted), a pole at 6.6 MHz, at the CM crossover. Fix: a 7 um nulling resistor (a sweep at fast gave 58.3 deg at
+4.3 um, 67.1 at 7, 69.3 at 8, but 8 um pushed the slow crossover to 105 MHz) and sense resistors of half the
+length. Loops 73.0 / 74.2 / 67.7 deg and CM loops 69.6 / 66.5 / 71.1 deg (typ / slow / fast, extracted), for 3 dB
+less DC loop gain; the drawn S/H's sign-off passes with it.
+
+**Wire loads inside cells that are also drawn.** A kit `cparasitic` inside tgate passed the match that
+`signoff extract` runs, but the LVS of `signoff run` refuses it as an ideal element, and the S/H's sign-off failed.
+Fix: strongarm, dacsel, cmfb and tgate carry no load inside (their internal nets are a few um); the blocks that
+wire their ports load them, and in the drawn blocks the extraction carries them.
+
+**The reference start-up divider moved with its wire loads.** 9 fF of wire on the divider node and on refamp A's
+sense node changed the capacitive divider's ratio by 0.2 %, so VREFP stood 1.5 mV high through boost and settled
+only at the hand-over to the resistive divider (reference block bench, typ: start-up 224.5 to 316.1 ns). Fix: the
+bottom capacitor from 39 to 38.9 um square, which gives 227.2 ns and 0.05 mV at the end of init.
+
+**The model-against-transistor rows could not resolve their limit.** On the 0.5 LSB ramp every level sat 0.25 LSB
+from a code edge, so an error under 0.25 LSB flipped no code: the model returned an ideal converter's codes at
+every corner and the rows printed the transistors' quantised errors. Fix: both are fitted on the codes extended by
+the flash's input (MDAC3's residue before the flash strobe), and the coarse figures stay beside them.
+
+**The model's MDAC deck stopped at slow sample 2** once it was fed by refgen and clkgen ("timestep too small" on
+VREF at 303 ns, a singular matrix at t65). Its refgen nodes rest on leakage alone, as in the flash deck. Fix:
+rshunt = 1e12, as the flash deck has; the slow figure without mismatch is unchanged.
+
 ## Open failures
 
 **The first code after init is wrong.** When init lets the S/H and MDAC1 amplifiers go, their output CM overshoots
@@ -383,3 +415,93 @@ fast. VALID's count covers it, with one cycle of margin.
 **Timestep too small.** The first cut lost 4 of 60 offset runs and the slow sh_linearity run this way. No run of
 the whole runs of commits f8d8f3a, 5325270 and f038e84 has stopped in ngspice, but looser tolerances bring it back
 (RELTOL 2e-3 stopped offset sample 2 at typ, see the fourth cut): the circuit converges with little to spare.
+
+**Output common mode high in the NMOS-input amplifiers.** The ramp bench now prints each amplifier's output CM
+against the converter's VCM at the end of its amplify phase: S/H 40 / 22 / 65 mV and MDAC1 58 / 31 / 94 mV high
+(typ / slow / fast, worst over the ramp, commit 96c68b1), against 2 to 13 mV for MDAC2 and MDAC3, so the
+project's row output_cm (30 mV) is missed at every corner. What was measured: the S/H amplifier alone, with its
+CMFB as the charge balance that it settles to (operating point of the stability deck's circuit), is 9 mV (typ) and
+12 mV (fast) high, from the ratio of its second-stage sink to its first-stage loads with the bleed; in the
+converter on a 2 us run at fast the S/H is 44 mV and MDAC1 43 mV high with both from their schematics, and 57 and
+91 mV with both extracted. So about 10 mV is static, 20 to 30 mV comes from the switching, and the layout adds the
+rest in MDAC1 (its cmfb node carries 170 fF to ground).
+
+A block deck, `cm_block` (the S/H and MDAC1 extracted, with clock generator, bias, references and MDAC2's
+sampling network; output CM 1 ns before the end of amplify at nine levels), reads 32.3 / 18.8 / 54.5 mV (S/H) and
+53.6 / 29.2 / 89.2 mV (MDAC1) at typ / slow / fast. Variants of the extracted netlists edited by hand (typ, not
+kept): the 170 fF on MDAC1's cmfb node accounts for about 2 mV; the CMFB capacitors' bottom plates on an ideal
+source in place of vbn leave 5.9 and 28.8 mV, because at vbn (about 0.42 V) the switches' PMOS halves are off, the
+NMOS channel charge stays on the 50 fF capacitors, and vbn, with no decoupling, dips 18 to 25 mV at the same edge;
+CMFB switches of an eighth of a tgate unit (0.5/0.5 and 1/0.5 um, drawn in both layouts, LVS and DRC passed) leave
+19.5 / 13.1 / 30.1 mV and 36.2 / 24.6 / 54.0 mV, and 21.0 and 38.2 mV on the ramp at typ, at 1 to 2.5 deg less
+margin in every CM loop (MDAC1's sampling-phase CM loop at slow 46.6 deg against 45); doubling the CMFB capacitors
+on top halves what is left (25.0 mV in MDAC1), so the remainder is charge, most likely the amplifier's own large
+switches opening on the early-phase edge that also ends the CMFB capacitors' connection. The smaller switches
+are not landed: they miss the row all the same, cost CM margin, and the S/H's planted fault patch needs redoing
+for the changed layout. Not mended yet.
+
+**MDAC3 overshoots at the end of its window.** The model's MDAC deck (schematic MDAC3 with the flash as its load)
+reads MDAC3's residue 1.9 to 2.2 % of a 0.3 V residue past its settled value at typ, slow and fast, above the 1 %
+budget of MDAC2 and MDAC3. Not mended yet.
+
+**MDAC3's output moves just before the flash strobes.** About 0.8 ns before the strobe crosses mid-supply, the early
+phase's fall moves MDAC3's output by 11 % of the residue (typ transistor ramp). The flash decides on the value
+before the move (3 of 128 flash counts disagree with the flash deck's thresholds on that value, 17 on the value at
+the crossing), so the fine output of the ramp bench reads 2 ns before the strobe. It is a hazard if the flash's
+isolation timing changes.
+
+**A DAC select applies last cycle's level after a slow decision.** dacsel decodes up and dn from the comparators'
+SR latches, which hold the previous decision until the new one lands. With the input 1 uV below the upper
+threshold after an "up" cycle, the up level is on for 1.32 ns of MDAC2's amplify phase at slow (`dacsel_block`,
+schematic, with the strobe 1.8 ns before amplify). A gate on each comparator's decided output (a latch node low
+and the SR latch already holding it) with an enable latch cleared when pa falls removes it at every corner in a
+side copy, but it adds a port to strongarm and dacsel that six decks instantiate, and it is not landed yet.
+
+**Whole-converter runs stopped with "timestep too small" after the wire loads.** With the StrongARM's tail driven
+from a second minimum inverter after clkb (so that the pair conducts only once the NMOS halves of its gate
+isolation are open), the comparator's block bench, the reference block bench and the drawn MDAC1's sign-off
+passed, but the whole run of commit 8d8dc9d stopped its sine at 1.25 us and slow offset sample 11 at 2.40 us. The
+tail change was taken back, and the whole run of commit 822da5b, without it, still stopped typ offset sample 16 at
+302 ns, in init. So the tail change is not shown to be the cause; both runs had the new wire loads and the S/H's new
+compensation, and a `signoff sim` sine at typ on commit 9398479 (the same circuits without the tail change) ran
+through. The converter decks then carried rshunt = 1e12, the remedy that had let the model's MDAC deck, fed by the
+same references, run past 303 ns, and the whole run of commit 356af20 still stopped slow offset sample 2 at 2.35 us.
+
+What was found: each of the four stopped runs, rerun alone from its own run folder, stopped at the same instant,
+as a StrongARM (the flash's or MDAC3's) began to regenerate, with the step cut from 0.16 ns to 2.5e-21 s. ITL4 = 50
+left the stop where it was; trapezoidal damping (XMU 0.45) moved slow sample 2's stop from 2.35 to 1.15 us; 10 aF
+from every node to ground (cshunt) carried all four past their stops, but a sine at typ with it (a fresh clone's
+`make typ`, commit c3cac9a) then stopped at 4.55 us, and 100 aF or 1 fF carried that one on. With the logic's XSPICE
+parts taken out (bridges and co-simulation), typ sample 16's time points stayed within 1e-15 s of the stopped run up
+to 302 ns and the run went on; with only one adc_bridge left, on a node that holds still at 1.2 V, it stopped at the
+same instant. So the stop comes with the XSPICE devices' presence, at marginal instants that any small change moves,
+and no setting was found that removes it; gear carried the two runs tried, at 1.7 times the CPU.
+
+Fix: the converter's decks run from commands (`benches/deck.sh`, `ramp.sh`, `model.sh`, sharing
+`benches/spice.sh`), which build each deck from the sign-off header and netlist as the sign-off did. A trapezoidal
+run that ngspice stops with "timestep too small" runs once more, whole, with its largest step 5 % shorter (the
+stops move with any small change), and after a second stop with gear, the sign-off header's method, which is 1.7
+times slower and would take a long deck past its minutes; each stopped log is kept beside the run and a line in
+the bench's output says what ran; a third stop fails the run. Typ offset sample 16 of commit 822da5b, built this
+way, stopped with trapezoidal integration at 302 ns and ran through on gear, and a ramp at typ with the MDAC2/3
+amplifier's headroom change stopped at 8.75 us, 14 minutes into its run, and on gear had reached 4.2 of 14.4 us
+12 minutes later, which puts a late stop of a long deck past its minutes; hence the shorter step first. cshunt is not kept. The StrongARM tail change is back in; a sine at typ with it ran through (36.29 dB,
+`signoff sim`, extracted S/H and MDAC1).
+
+**MDAC2/3 amplifier out of headroom at the bottom of its swing.** The second stage's NMOS stack (0.14 V of
+degeneration, a 1.5 um driver with about 0.22 V of vdsat at ss and 85 C, a cascode biased 0.33 V above ground)
+needed about 0.53 V, while the low output of a full-scale residue sits at 0.4 V. At ss and ff, 1.08 V, 85 C the
+cascode was 128 to 133 mV into triode and the driver 9 to 23 mV (`ota_mdac_headroom`, schematic), and the gain
+fell to 46 to 49 dB; the first-stage loads also left the input pair 37 mV from triode. Fix, in part: loads and
+drivers 20u/0.8u and 80u/0.8u, for a first-stage output 0.1 V lower with the loads' area kept for the offset;
+cascode bias resistor about 29 kOhm; nulling resistor about 10 kOhm, so that the larger driver gm leaves the loop's
+crossing where it was (without it MDAC3's phase margin at slow fell from 71.8 to 56.9 deg). Gain at +-0.4 V is now
+53.2 to 63.0 dB at the eight corners and crossings, 2.6 to 7.2 dB more, at 0.3 % more current. The stack still
+needs more than 0.4 V at 85 C: the degeneration and the two vdsat floors (PSP's vdsat stays near 0.13 V at 85 C
+even at 224 um) come to at least 0.41 V; more needs another topology (open in `signoff/pending`).
+
+**Offset margin shrank at fast.** The whole run of commit 258d64b met the offset row at every corner, but with
+mean + 3 sigma at 5.53 mV at fast against 6 mV (sigma over 20 samples 1.46 / 1.29 / 1.82 mV at typ / slow /
+fast, against 1.26 / 1.16 / 1.44 mV in the whole run of commit 356af20). Between the two runs the StrongARM tail
+moved one inverter later and the MDAC2/3 amplifier's first stage and cascode bias changed; which of them, or
+which comparator, widened the spread is not traced yet.

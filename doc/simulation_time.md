@@ -1,0 +1,68 @@
+# safpipe6 simulation time
+
+## Whole run of commit 258d64b
+
+The whole `.ci/run` of commit 258d64b in a clean clone with an empty HOME (started 19:15 on 2026-12-24) spent 5871 s
+(98 minutes) in the converter's spec check alone, over the 90-minute aim for the whole CI: the converter's decks
+now run as commands that rerun a deck whose trapezoidal run stops (`doc/failures.md`), and five runs were rerun
+(typ offset samples 1 and 19, slow offset sample 4, fast offset sample 18 and the ramp at typ), each once with
+its largest step 5 % shorter; none needed gear. The drawn blocks' configurations started at 93 minutes, at the
+converter's stability runs. Minutes of each bench in this run, from its run folders (from each run's command line
+to its last write, so wall time with the other runs sharing the cores; report.json gives the spec check's 5871 s
+and the faults' 418 s, and no time for each bench):
+
+| bench | runs | minutes in all | longest run | runs rerun |
+|---|---|---|---|---|
+| offset | 60 | 356 | 11.4 | 4 |
+| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 214 | 9.4 | 0 |
+| ramp (transistors, then the model on the same ramp) | 3 | 111 | 46.7 | 1 |
+| sine | 1 | 27 | 26.9 | 0 |
+| wakeup | 3 | 21 | 7.2 | 0 |
+| sh_linearity | 3 | 19 | 7.0 | 0 |
+| stability | 3 | 14 | 5.5 | 0 |
+| pd, power | 2 | 7 | 3.8 | 0 |
+| flow | 1 | 1.5 | 1.5 | 0 |
+| logic | 1 | under 0.1 | | 0 |
+
+About 770 run-minutes, against about 500 in the run of commit f038e84 below: the offset runs grew from 258 to 356
+minutes (the reruns, the comparators' second tail inverter, and the cores shared with longer runs), the model from
+115 to 214 (its decks fed by the converter's references, MDAC3's own deck and the stage comparators' thresholds),
+the ramp from 65 to 111 (one rerun). The three model runs without mismatch took the ramp bench's block-deck logs
+and did not simulate. CI time stays open: bringing it back under 90 minutes needs fewer device evaluations (the
+model's decks and the offset deck) or fewer reruns.
+
+## Whole run of commit f038e84
+
+The whole CI of commit f038e84 took 4729 s (79 minutes) on 8 cores here: the converter's spec check 4541 s, its
+two planted faults 182 s. The same circuits' CI took 4832 s here (commit 5325270) and 5529 s on the landing
+machine, 1.14 times as long; at that ratio this run would take about 90 minutes there, at the aim, so CI time
+stays an open risk (`doc/failures.md`, fourth cut). A second whole `.ci/run` in a clean clone, of commit 36f6c44
+(documents and the datasheet's table generator changed), gave the same figures in 4451 s (spec check 4230 s, faults
+215 s; the sine started at 52.7 minutes), which shows how much the same run varies here. Minutes of each bench in this run, from its run folders
+(from the birth of each run's log to its last write, so wall time with the other runs sharing the cores); the
+run's report.json gives the spec check's time as a whole and no time for each bench:
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| offset | 60 | 258 | 5.4 |
+| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 115 | 3.8 |
+| ramp (transistors, then the model on the same ramp) | 3 | 65 | 22.5 |
+| sine | 1 | 19 | 19.0 |
+| wakeup | 3 | 16 | 5.6 |
+| sh_linearity | 3 | 15 | 5.5 |
+| pd, power | 2 | 6 | 3.0 |
+| stability | 3 | 2.6 | 1.1 |
+| flow | 1 | 1.3 | 1.3 |
+| logic | 1 | under 0.1 | |
+
+About 500 run-minutes in all. The sine run, the longest, starts only after the 30 model runs (the
+specification's row order), here at 56.7 minutes, and ran alone for most of its 19 minutes; the drawn blocks'
+configurations (up to 15 minutes on two cores each) now start with it, at the lowest priority, in the cores that it
+leaves idle, and the three model runs without mismatch, the project's row, run there too. In the run of commit
+5325270, where they started at once with the converter's, the sine started at 58.4 minutes. The
+model's planted fault is judged on those three runs (181 s); on the 30-sample sndr row its rerun would take about
+13 minutes. Integration and tolerance settings that were tried and dropped, because they stopped runs or moved
+figures, are in `doc/failures.md`. The converter decks and the model's S/H and MDAC1 deck use trapezoidal
+integration (side by side on the offset deck at typ, one thread each: 410 to 242 CPU-s against gear, the same codes
+and offset, within 33 uV at the input; the whole CI of commit ea78e2b, on gear, had stopped at its 120-minute
+limit). Every run of this whole run went through.
