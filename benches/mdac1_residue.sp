@@ -6,7 +6,9 @@ MDAC1 block bench: residue gain and error, settling, and start from all-zero thr
 .include ../build/xschem/dacsel.spice
 .include ../spice/mdac1.spice
 .param vdd=1.2
-.options method=gear reltol=1e-4
+* Trapezoidal integration with a 2 ns largest step (TSTEP alone would set 0.1 ns): side by side at typ, 142 to 53 s,
+* the gain error -0.210 and -0.208 %
+.options method=trap reltol=1e-4
 
 * A characterisation of one block: the phases, references, bias and input are ideal bench sources.
 * Every supply and reference rises from zero over 50 ns, so every node starts discharged; init is high
@@ -102,7 +104,7 @@ xl2wn outn vss cparasitic c=10f
 
 .control
 save outp outn s1 s0 i(vdm) xm1.cmfb
-tran 0.1n 1500n
+tran 0.1n 1500n 0 2n
 let vres = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let dec = (v(s1) gt 0.6) + (v(s0) gt 0.6) - 1

@@ -163,7 +163,9 @@ cf6 f6 0 10f
 
 .control
 save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)
-tran 0.1n 915n
+* largest step 2 ns, as in the other model decks, in place of the 0.1 ns that TSTEP alone sets: sample 1 at typ,
+* slow and fast found the same 13 thresholds, at typ in 100 CPU-s against 119
+tran 0.1n 915n 0 2n
 * decision on level j read at 10 ns (j + 1) + 9 ns, after its strobe has fallen (the SR latch holds)
 let half = 0.5*v(vdd)[0]
 * comparators 0 to 6 are the flash's, 7 to 12 the stages' (s1_1, s1_0, s2_1, s2_0, s3_1, s3_0)
