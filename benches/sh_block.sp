@@ -13,6 +13,10 @@ S/H block bench: held values, settling and output CM, with the clock generator, 
 .include ../build/xschem/refamp.spice
 .include sources.inc
 
+* Trapezoidal integration, in place of the header's gear, as in the converter decks: side by side at typ, 145 to
+* 79 s, the deviation 0.0246 and 0.0286 mV
+.options method=trap
+
 * One level a cycle from -0.4 V to +0.4 V in 0.1 V steps, each applied at a rising CLK edge and sampled at the
 * falling one. CLK is then held low, so the last level stays in hold for 500 ns and gives the settled value.
 .param tfirst=1.25u tlow_clock=2.105u tend_low=2.6u

@@ -4,9 +4,14 @@ Design review
 The plan of safpipe6 was reviewed twice before any circuit existed, and the first transistor cut was reviewed
 against its whole sign-off run. This table keeps every finding with its severity, what the design does about it,
 the test or run that covers it, and its status. A status names the run it rests on; "open" means that no run shows
-the finding closed yet. No whole sign-off run of this revision has completed yet. "Check runs" are ``signoff sim``
-runs of one converter bench at a corner on the circuits of commit 297dfb3, listed in the README; "make blocks"
+the finding closed yet. The README's figures come from the whole sign-off run of commit 9bf4e09. "Check runs" of
+the first reviews are ``signoff sim`` runs of one converter bench at a corner on the circuits of commit 297dfb3; "make blocks"
 and "design runs" are the block-bench runs kept in ``doc/blocks.md``.
+
+Commits 2ddc6df, 4591200, 822da5b, 8d8dc9d, 9398479, 96c68b1, c2b6601, c3cac9a, f2432f2, 356af20 and 258d64b,
+named in these documents, were made on a working history that was not kept: their changes are all in commit
+a985f55, whose tree is that of 258d64b with later edits to the documents. The runs named by them were made on
+those revisions as stated.
 
 Review of the plan
 ------------------
@@ -82,7 +87,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open, at the aim: the whole .ci/run of commit f038e84 in a clean clone took 4729 s here, with both planted faults of the converter's configuration and every bench's minutes in the README (simulation time); the landing CI of commit a353ec4 took 5529 s against 4832 s here for the same circuits, so this run would take about 90 minutes there; a second whole run, of commit 36f6c44, took 4451 s here with the same figures. Trapezoidal integration in the converter decks and the model's S/H and MDAC1 deck; the drawn blocks' configurations start with the converter's sine run at the lowest priority; the model's fault is judged on its three runs without mismatch. Settings tried and dropped are in the failures note (fourth cut). The run of commit ea78e2b had passed the 120-minute limit
+     - open, over the aim: the whole .ci/run of commit 9bf4e09 in a clean clone took 6259 s here (spec check 5887 s, every core busy to its 96th minute; bench minutes in ``doc/simulation_time.md``), as the run of commit 258d64b (6302 s), against 4729 s for commit f038e84: the converter costs 14 % more CPU per simulated microsecond, the model's decks fed by the real blocks 1.6 times more, and five runs stop and are rerun each time. The sixth cut (flash deck's step, trapezoidal block benches) took minutes off the faults and the drawn blocks' configurations but not off the spec check. The landing CI of commit a353ec4 took 1.14 times as long as here; the run of commit ea78e2b had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser
@@ -268,7 +273,8 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - ``stability`` at every corner; ``tests/test_cut.py``
      - closed on the check runs of the stability bench (commit c2b6601): 68.3 / 71.5 / 62.9 deg worst and CM
        53.6 / 48.3 / 56.6 deg (typ / slow / fast, extracted); the 65 deg aim is missed by MDAC1's sampling loop
-       at fast (62.9 deg); whole-run figures in the README
+       at fast (62.9 deg); in the whole run of commit 9bf4e09 68.0 / 74.2 / 62.7 deg worst and CM 53.2 / 47.9 /
+       56.2 deg
    * - R27
      - Wire loads missing on most schematic nets.
      - serious
@@ -341,7 +347,8 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - The ramp bench prints every amplifier's output CM against the converter's VCM at the end of amplify, and
        the project's row output_cm holds it to 30 mV.
      - ``ramp`` at every corner (row output_cm)
-     - open: printed, and missed by the S/H and MDAC1 at every corner (``signoff/pending``); ``cm_block`` (block
+     - open: printed, and missed at every corner (whole run of commit 9bf4e09: MDAC1 57.9 / 31.3 / 93.2 mV, S/H
+       33.7 / 17.8 / 55.5 mV, typ / slow / fast; ``signoff/pending``); ``cm_block`` (block
        deck, extracted) splits it into about 10 mV static, 13 to 35 mV of CMFB switch charge and vbn kick, and a
        charge-like remainder that larger CMFB capacitors halve (``doc/failures.md``)
    * - R36
@@ -360,7 +367,9 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - The design description says that the feedback switch opens 3 to 5.5 ns before the input switch and why;
        every figure names schematic or extracted; the datasheet shows its plots.
      - the README, ``doc/design.md`` and the datasheet read against the netlists and records
-     - closed for this revision's documents
+     - closed for this revision's documents: the README and datasheet give the figures of the whole run of
+       commit 9bf4e09, the datasheet its plots, the charge taken from the column per sample and the input
+       capacitance (sine), and the model's input-referred noise with the terms it holds
    * - R38
      - Two layout scripts, one copied into the other.
      - lesser

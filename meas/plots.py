@@ -83,17 +83,22 @@ def model_plot(search, output):
 
 
 def offset_plot(search, output):
+    # the offset bench is a command (benches/deck.sh), so each sample's figure is in its command.log
     offsets = {}
-    for log in Path(search).rglob("post.log"):
+    for log in Path(search).rglob("command.log"):
         corner = log.parent.name.split("_sample_")[0]
         if log.parent.parent.name == "offset" and "_sample_" in log.parent.name:
-            for line in log.read_text().splitlines():
-                if line.startswith("offset_mv = "):
-                    offsets.setdefault(corner, []).append(float(line.split("=")[1]))
+            found = [float(line.split("=")[1]) for line in log.read_text().splitlines() if line.startswith("offset_mv = ")]
+            if len(found) != 1:
+                raise ValueError(f"{log} prints {len(found)} offset figures, not one")
+            offsets.setdefault(corner, []).append(found[0])
     if not offsets:
-        raise FileNotFoundError(f"no offset sample's post.log under {search}")
+        raise FileNotFoundError(f"no offset sample's command.log under {search}")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.hist([offsets[c] for c in sorted(offsets)], bins=np.arange(-4.8, 5.0, 0.64), label=sorted(offsets))
+    # the ramp's 0.64 mV steps, across the row's +-6 mV and one step more on each side
+    axes.hist([offsets[c] for c in sorted(offsets)], bins=0.64 * np.arange(-11, 12) - 0.32, label=sorted(offsets))
+    axes.axvline(-6, color="gray", linewidth=0.8)
+    axes.axvline(6, color="gray", linewidth=0.8)
     axes.set(xlabel="offset (mV)", ylabel="samples",
              title=f"Offset, {sum(len(v) for v in offsets.values())} mismatch samples")
     axes.legend()

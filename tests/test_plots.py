@@ -37,3 +37,20 @@ def test_every_plot_needs_its_records(tmp_path):
 
 def test_an_unknown_plot_is_refused(tmp_path):
     assert plots(typ_folder(tmp_path), tmp_path / "out", "ramp", "noise").returncode == 2
+
+
+def test_offset_histogram_reads_each_samples_printed_figure(tmp_path):
+    for corner, sample, value in (("typ", 1, "-1.28"), ("typ", 2, "2.57"), ("fast", 1, "-5.53")):
+        run = tmp_path / "runs" / "spec" / "offset" / f"{corner}_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"vdd_level = 1.2\noffset_mv = {value}\n")
+    done = plots(tmp_path / "runs", tmp_path / "out", "offset")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "out" / "offset_histogram.png").exists()
+
+
+def test_offset_histogram_refuses_a_sample_without_its_figure(tmp_path):
+    run = tmp_path / "runs" / "spec" / "offset" / "typ_sample_1"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("offset: ngspice stopped\n")
+    assert plots(tmp_path / "runs", tmp_path / "out", "offset").returncode != 0

@@ -26,50 +26,49 @@ parameters are in the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of commit f038e84 in a clean clone with an empty HOME (started
-00:47 on 2026-12-24, CI wall time 4729 s, exit 0): SIGNOFF PASS for safpipe6 (both planted faults caught), mdac1
-and sh. The figures of its report equal, to the last printed digit, those of the whole runs of commits f8d8f3a and
-5325270 on the same circuits; the row sndr_nominal is new. The S/H and MDAC1 are
-simulated from their extracted layouts, every other block from its schematic with estimated wire loads, and the
-correction logic is co-simulated in Icarus. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
-passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are silent in ngspice, so SNDR on transistors
-is that of a noiseless transient; the model's noise is an estimate from .noise. The converter decks and the
-model's S/H and MDAC1 deck use trapezoidal integration since this commit (see Simulation time); the figures of
-the earlier whole run on gear (commit ea78e2b) are beside them where they differ.
+Every figure below comes from the whole `.ci/run` of commit 9bf4e09 in a clean clone with an empty HOME (started
+23:32 on 2026-12-24, CI wall time 6259 s, exit 0): SIGNOFF OPEN for safpipe6 (20 of its 21 rows met, the one miss,
+output_cm, listed in `signoff/pending`; both planted faults caught), SIGNOFF PASS for mdac1 and sh. The S/H and
+MDAC1 are simulated from their extracted layouts (capacitance only), every other block from its schematic with an
+estimated wire load on every net, and the correction logic is co-simulated in Icarus; "schematic" in the status
+column is the sign-off's word for a row on a deck in which not every block is drawn. Corners: typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -20 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs passives). Transient devices are silent
+in ngspice, so SNDR on transistors is that of a noiseless transient; the model's noise is an estimate from .noise.
 
 | row | limit | result | bench | status |
 |---|---|---|---|---|
-| main function (function_typ) | SNDR >= 34 dB | 36.41 dB (SFDR 45.7 dB, ENOB 5.75), 7 % margin (gear: 36.44 dB) | sine, typ | met |
-| missing codes 1 to 62 | 0 | 0 at typ, slow and fast; DNL 0.5 LSB, INL 0.47 / 0.56 / 0.50 LSB (typ / slow / fast) | ramp | met |
-| offset, \|mean\| + 3 sigma | <= 6 mV | 3.52 / 2.96 / 3.69 mV (typ / slow / fast; mean 0.13 / 0.13 / 0.00 mV, sigma 1.13 / 0.94 / 1.23 mV over 20 samples each; the ramp steps by 0.64 mV); 38 % margin at fast (gear: 3.35 / 2.96 / 3.69 mV) | offset | met |
-| S/H deviation from a line | <= 1.5 mV (extracted) | 0.343 / 0.273 / 0.327 mV (typ / slow / fast); 77 % margin | sh_linearity | met |
+| main function (function_typ) | SNDR >= 34 dB | 36.40 dB (SFDR 45.7 dB, ENOB 5.75), 7 % margin | sine, typ | met |
+| missing codes 1 to 62 | 0 | 0 at typ, slow and fast; DNL 0.5 / 1 / 0 LSB and INL 0.47 / 0.56 / 0 LSB (typ / slow / fast; the ramp steps by 0.5 LSB, so errors under 0.25 LSB flip no code) | ramp | met |
+| offset, \|mean\| + 3 sigma | <= 6 mV | 4.42 / 4.01 / 5.53 mV (typ / slow / fast; mean 0.03 / 0.13 / -0.06 mV, sigma 1.46 / 1.29 / 1.82 mV over 20 samples each; the ramp steps by 0.64 mV); 8 % margin at fast | offset | met |
+| S/H deviation from a line | <= 1.5 mV | 0.328 / 0.238 / 0.330 mV (typ / slow / fast); 78 % margin | sh_linearity | met |
 | wake-up | <= 1000 ns | 907 / 910 / 906 ns (typ / slow / fast, release 2 ns after an edge), 811 / 814 / 810 ns for the release before one; 9 % margin | wakeup | met |
 | wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
-| power-down current | <= 5 uA | 2.80 uA (CLK stopped before PD), 3.02 uA with CLK running; 40 % margin | pd, fast | met |
-| active power | <= 2.5 mW | 1.99 mW (1.66 mA); 20 % margin | power, typ | met |
-| loop phase margin | >= 60 deg | 68.1 / 70.3 / 63.2 deg worst (typ / slow / fast), 5 % margin | stability | met |
-| CM loop phase margin | >= 45 deg | 60.9 / 56.1 / 63.9 deg worst (typ / slow / fast), 25 % margin | stability | met |
+| power-down current | <= 5 uA | 2.86 uA (CLK stopped before PD), 3.07 uA with CLK running; 39 % margin | pd, fast | met |
+| active power | <= 2.5 mW | 2.02 mW (1.68 mA); 19 % margin | power, typ | met |
+| loop phase margin | >= 60 deg | 68.0 / 74.2 / 62.7 deg worst (typ / slow / fast; the S/H and MDAC1 loops cut in their extracted netlists), 4 % margin | stability | met |
+| CM loop phase margin | >= 45 deg | 53.2 / 47.9 / 56.2 deg worst (typ / slow / fast), 7 % margin | stability | met |
 | wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |
-| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.024 to 0.086 mV (0.086 at slow); both planted faults caught (phases swapped: 4.4 to 5.3 mV; a unit drawn as a dummy: LVS) | sh_block | met (SIGNOFF PASS) |
-| MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.210 to -0.216 % (-0.216 at fast) | mdac1_residue | met (SIGNOFF PASS) |
-| SNDR, model (sndr) | >= 34 dB | 35.12 to 37.69 / 34.82 to 37.69 / 35.78 to 37.53 dB (typ / slow / fast, 10 samples each); 2 % margin at slow sample 5 | model | met |
-| SNDR, model, no mismatch (sndr_nominal, the project's row) | >= 34 dB | 36.95 / 36.87 / 37.00 dB (typ / slow / fast); with MDAC2 and MDAC3 given one feedback unit a side (the planted fault) 19.16 / 19.31 / 19.08 dB, caught | model | met |
-| SNDR, model, stretch | >= 36 dB | 3 of the 30 samples below 36 dB (sample 5 at each corner) | model | missed (stretch) |
-| model against transistors, offset and gain | <= 0.25 LSB | offset 0.008 / 0.033 / 0.022 LSB, gain 0.103 / 0.003 / 0.0001 LSB (typ / slow / fast) | ramp | met |
+| output CM of every amplifier at the end of amplify (output_cm, the project's row) | within 30 mV of VCM | 57.9 / 31.3 / 93.2 mV (typ / slow / fast, MDAC1 the worst; S/H 33.7 / 17.8 / 55.5 mV, MDAC2 and MDAC3 within 14.4 mV) | ramp | missed (`signoff/pending`) |
+| S/H alone, held-value deviation (signoff/sh.toml) | <= 1.5 mV | 0.022 to 0.064 mV (0.064 at slow); both planted faults caught (phases swapped: 4.41 to 4.80 mV; a unit drawn as a dummy: LVS) | sh_block | met (SIGNOFF PASS) |
+| MDAC1 alone, residue gain error (signoff/mdac1.toml) | within +-0.5 % | -0.208 to -0.214 % (-0.214 at fast) | mdac1_residue | met (SIGNOFF PASS) |
+| SNDR, model (sndr) | >= 34 dB | 35.46 to 37.82 / 34.68 to 37.43 / 35.73 to 37.63 dB (typ / slow / fast, 10 samples each); 2 % margin at slow sample 5 | model | met |
+| SNDR, model, no mismatch (sndr_nominal, the project's row) | >= 34 dB | 36.87 / 36.70 / 36.96 dB (typ / slow / fast); the planted fault (MDAC2 and MDAC3 with one feedback unit a side) caught | model | met |
+| SNDR, model, stretch | >= 36 dB | 3 of the 30 samples below 36 dB | model | missed (stretch) |
+| model against transistors, offset and gain | <= 0.25 LSB | offset 0.018 / 0.009 / 0.016 LSB, gain 0.037 / 0.020 / 0.031 LSB (typ / slow / fast, on the codes extended by the flash input) | ramp | met |
 | correction logic, self-checking bench | 0 failures | 0 failures over 1194 checked codes | logic | met |
 | correction logic, reset test | 0 unknown outputs | 0 | logic | met |
 | correction logic, setup slack | >= 0 ns | 9.01 ns (slow), 9.60 ns (fast), 5 % derate | flow | met |
 | correction logic, hold slack | >= 0 ns | 0.375 ns (slow), 0.127 ns (fast) | flow | met |
 | correction logic, routing DRC and antenna violations | 0 | 0 | flow | met |
 
-Static figures of the ramps: DNL 0.5 LSB at every corner (the ramp's own resolution), offset -0.007 / -0.032 /
--0.021 LSB and gain error -0.115 / -0.016 / -0.012 LSB (typ / slow / fast). VREFP - VREFN at the end of amplify
-phases spreads by 2.05 / 1.72 / 2.85 mV over the ramp, a little over the 2 mV that the plan allows at typ and fast.
-`doc/datasheet_figures.md` has every printed figure of the run (`make datasheet`), and `doc/plots/` its plots
-(`make plots`): the ramp with DNL and INL, the transistor and model spectra, the offset histogram and the wake-up.
-The layouts are in `doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/mdac1_layout.png` (MDAC1,
-293 x 522 um).
+Static figures of the ramps: offset -0.015 / -0.023 / 0.001 LSB and gain error -0.079 / -0.041 / -0.012 LSB
+(typ / slow / fast). VREFP - VREFN at the end of amplify phases spreads by 2.11 / 1.76 / 3.00 mV over the ramp,
+over the 2 mV that the plan allows at typ and fast. The column sees 184 fC rms (267 fC at most) taken from each
+input pin per sample and an input capacitance of 669 fF per side (sine, typ). `doc/datasheet_figures.md` has every
+printed figure of the run (`make datasheet`), and `doc/plots/` its plots (`make plots`): the ramp with DNL and INL,
+the transistor and model spectra, the offset histogram and the wake-up. The layouts are in
+`doc/plots/sh_layout.png` (S/H, 175 x 278 um) and `doc/plots/mdac1_layout.png` (MDAC1, 293 x 522 um).
 
 ## Commands
 
@@ -112,5 +111,6 @@ capacitor ratio, MDAC1's gain error and settling at two crossings of the specifi
 common mode of the S/H and MDAC1 (the project's row output_cm), MDAC3's overshoot, the MDAC2/3 amplifier's
 headroom at the bottom of its swing, the DAC select's wait for its comparator, and the drawn blocks' antenna
 ratios and areas. The review findings that are still open are marked so in `doc/design_review.rst`. CI time is
-over its 90-minute aim: the whole run of commit 258d64b spent 98 minutes in the converter's spec check alone; the
-time of each bench in the whole runs is in `doc/simulation_time.md`.
+over its 90-minute aim: the whole run of commit 9bf4e09 took 104 minutes here, 98 of them in the converter's spec
+check, with all eight cores busy until its last runs; the time of each bench in the whole runs, and what was cut,
+is in `doc/simulation_time.md`.

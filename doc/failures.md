@@ -6,6 +6,11 @@ Figures quoted with a deck name come from that deck in `benches/`; figures in th
 one come from debug runs of the whole converter at typ (the sign-off fixture with more nodes saved), made in a
 scratch folder and not kept.
 
+Commits 2ddc6df, 4591200, 822da5b, 8d8dc9d, 9398479, 96c68b1, c2b6601, c3cac9a, f2432f2, 356af20 and 258d64b,
+named in these documents, were made on a working history that was not kept: their changes are all in commit
+a985f55, whose tree is that of 258d64b with later edits to the documents. The runs named by them were made on
+those revisions as stated.
+
 ## Bias and references
 
 **IBIAS mirror 22 % high.** At L = 1 um in weak inversion, DIBL made the mirror track its drain voltage
@@ -405,6 +410,32 @@ the flash's input (MDAC3's residue before the flash strobe), and the coarse figu
 **The model's MDAC deck stopped at slow sample 2** once it was fed by refgen and clkgen ("timestep too small" on
 VREF at 303 ns, a singular matrix at t65). Its refgen nodes rest on leakage alone, as in the flash deck. Fix:
 rshunt = 1e12, as the flash deck has; the slow figure without mismatch is unchanged.
+
+## Sixth cut: CI time after the fifth cut
+
+**The whole CI took 105 minutes** (commit 258d64b, 6302 s here, `doc/simulation_time.md`), against 79 for the
+circuits of commit f038e84. Cause, measured side by side (four runs at once, one thread each, `signoff sim` and
+hand runs of the same run folders with `rusage`):
+- The converter costs 14 % more CPU per simulated microsecond: typ offset sample 2 took 326 CPU-s to 3.75 us
+  (8068 time points, 38862 iterations) against 255 s to 3.35 us (6650, 31435) on commit 8f44a73, that is 8 % more
+  time points per microsecond and 3 % more time per iteration, from the fifth cut's circuits (the StrongARMs'
+  second tail inverter, the wire loads, the amplifiers' new sizes); what each of them costs was not measured.
+  rshunt = 1e12 costs nothing (326.8 against 326.2 s).
+- The model costs 353 CPU-s a sample against 215 (typ sample 1): flash deck 141 s (65), MDAC deck 100 s (41), S/H
+  deck 108 s (109). The flash deck now holds the six stage comparators and strobes on two phases, and it ran with
+  a 0.1 ns largest step, which TSTEP sets when no TMAX is given; the MDAC deck now has the clock generator, bias
+  and references and MDAC3's own run.
+- Reruns of stopped runs: five in the whole run, each costing the stopped part and a whole second run.
+
+Fix, in part, each with the same figures: the flash deck's largest step 2 ns (119 to 100 CPU-s at typ, the same 13
+thresholds at typ, slow and fast sample 1); the S/H's block bench on trapezoidal integration (145 to 79 s at typ,
+deviation 0.0246 and 0.0286 mV; 0.022 to 0.064 mV at the three corners; the phases-swapped fault still caught, at
+4.41 to 4.80 mV); MDAC1's residue bench on trapezoidal integration with a 2 ns largest step (142 to 53 s, gain error
+-0.210 and -0.208 %; -0.208 to -0.214 % at the three corners). Dropped: the MDAC deck without the flash as MDAC3's
+load (97 to 61 s, but MDAC3's residues moved by up to 5.7 mV). Result: the whole run of commit 9bf4e09 took
+6259 s, its spec check as long as before (5887 s), because its eight cores stay busy to the end and these cuts
+are a few percent of its 775 run-minutes; the stopped runs are the same five each time. Not mended: CI time
+stays over its aim (`doc/simulation_time.md`).
 
 ## Open failures
 

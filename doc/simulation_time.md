@@ -1,5 +1,39 @@
 # safpipe6 simulation time
 
+## Whole run of commit 9bf4e09
+
+The whole `.ci/run` of commit 9bf4e09 in a clean clone with an empty HOME (started 23:32 on 2026-12-24) took 6259 s
+(104 minutes), over the 90-minute aim: 5887 s in the converter's spec check, 360 s in its two planted faults, with
+the drawn blocks' configurations beside its last runs (sh: spec 179 s and faults 319 s; mdac1: spec 129 s). The
+cuts of this commit (the model's flash deck with a 2 ns largest step, the S/H and MDAC1 block benches on
+trapezoidal integration, `doc/failures.md`, sixth cut) took 58 s off the faults (418 s before) and the S/H's
+spec and faults from 577 and 675 s to 179 and 319 s, but the spec check took as long as in the run of commit 258d64b (5871 s): every one of the
+eight cores ran a simulation from the first minute to the 96th (run folders sampled every 3 minutes), so the spec
+check's time is its CPU time over eight. The same five runs as in that run stopped and were rerun (typ offset
+samples 1 and 19, slow offset sample 4, fast offset sample 18, the ramp at typ): a stop falls at the same instant
+of the same run each time (typ offset sample 1 at 2.552 us in this run and in a check run before it), so reruns
+cost the same in every whole run. Minutes of each bench, from its run folders (from each run's command line to its
+last write, so wall time with the other runs sharing the cores):
+
+| bench | runs | minutes in all | longest run | runs rerun | first start, last end (minutes) |
+|---|---|---|---|---|---|
+| offset | 60 | 364 | 12.3 | 4 | 0, 66 |
+| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 207 | 8.1 | 0 | 66, 98 |
+| ramp (transistors, then the model on the same ramp) | 3 | 115 | 48.4 | 1 | 0, 48 |
+| sine | 1 | 27 | 27.4 | 0 | 0, 27 |
+| wakeup | 3 | 21 | 6.9 | 0 | 63, 73 |
+| sh_linearity | 3 | 19 | 6.7 | 0 | 60, 69 |
+| stability | 3 | 12 | 4.4 | 0 | 90, 98 |
+| pd, power | 2 | 7 | 3.6 | 0 | 66, 70 |
+| flow | 1 | 1.5 | 1.5 | 0 | 94, 96 |
+| logic | 1 | under 0.1 | | 0 | 94, 94 |
+
+About 775 run-minutes. Under the full load of the whole run a model run took 6.3 minutes on average, against
+about 5 in a check run with fewer runs beside it. Bringing CI under 90 minutes needs about 110 run-minutes less:
+fewer device evaluations in the converter (14 % more per simulated microsecond than the circuits of commit
+f038e84) and in the model's decks, or no stopped runs; none of the cuts tried so far reaches that without moving a
+figure (`doc/failures.md`, fourth and sixth cuts).
+
 ## Whole run of commit 258d64b
 
 The whole `.ci/run` of commit 258d64b in a clean clone with an empty HOME (started 19:15 on 2026-12-24) spent 5871 s
