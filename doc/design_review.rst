@@ -87,7 +87,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open, over the aim: the whole .ci/run of commit 9bf4e09 in a clean clone took 6259 s here (spec check 5887 s, every core busy to its 96th minute; bench minutes in ``doc/simulation_time.md``), as the run of commit 258d64b (6302 s), against 4729 s for commit f038e84: the converter costs 14 % more CPU per simulated microsecond, the model's decks fed by the real blocks 1.6 times more, and five runs stop and are rerun each time. The sixth cut (flash deck's step, trapezoidal block benches) took minutes off the faults and the drawn blocks' configurations but not off the spec check. The landing CI of commit a353ec4 took 1.14 times as long as here; the run of commit ea78e2b had passed the 120-minute limit
+     - open, over the aim: the whole .ci/run of commit 9bf4e09 in a clean clone took 6259 s here (spec check 5887 s, every core busy to its 96th minute; bench minutes in ``doc/simulation_time.md``), as the run of commit 258d64b (6302 s); a second whole run, of commit d94f135, took 5771 s with the same figures; against 4729 s for commit f038e84: the converter costs 14 % more CPU per simulated microsecond, the model's decks fed by the real blocks 1.6 times more, and five runs stop and are rerun each time. The sixth cut (flash deck's step, trapezoidal block benches) took minutes off the faults and the drawn blocks' configurations but not off the spec check. The landing CI of commit a353ec4 took 1.14 times as long as here; the run of commit ea78e2b had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser

@@ -111,6 +111,6 @@ capacitor ratio, MDAC1's gain error and settling at two crossings of the specifi
 common mode of the S/H and MDAC1 (the project's row output_cm), MDAC3's overshoot, the MDAC2/3 amplifier's
 headroom at the bottom of its swing, the DAC select's wait for its comparator, and the drawn blocks' antenna
 ratios and areas. The review findings that are still open are marked so in `doc/design_review.rst`. CI time is
-over its 90-minute aim: the whole run of commit 9bf4e09 took 104 minutes here, 98 of them in the converter's spec
-check, with all eight cores busy until its last runs; the time of each bench in the whole runs, and what was cut,
+over its 90-minute aim: the whole runs of commits 9bf4e09 and d94f135 took 104 and 96 minutes here, 98 and 90 of
+them in the converter's spec check, with all eight cores busy until its last runs; the time of each bench in the whole runs, and what was cut,
 is in `doc/simulation_time.md`.

@@ -1,5 +1,16 @@
 # safpipe6 simulation time
 
+## Whole run of commit d94f135
+
+A second whole `.ci/run`, of commit d94f135 (the documents of the run below, the offset histogram's reader and the
+S/H block bench's integration option set in the deck, the same circuits and decks), in a clean clone with an empty
+HOME (started 01:30 on 2026-12-25), took 5771 s (96 minutes), exit 0, with the same figures: spec check 5419 s,
+faults 339 s; sh spec 172 s and faults 290 s, mdac1 spec 131 s. The same five runs stopped and were rerun. Bench
+minutes: offset 342 (60 runs, longest 11.0), model 182 (33, longest 7.5), ramp 109 (3, longest 45.6), sine 27,
+wakeup 19, sh_linearity 16, stability 11, pd and power 6, flow 1.5; about 715 run-minutes. The run below had two
+antenna-deck runs of the drawn blocks (KLayout, one thread each at nice 19, about 11 minutes together) beside its
+first 22 minutes; this one ran alone, which accounts for part of the 8 minutes between them.
+
 ## Whole run of commit 9bf4e09
 
 The whole `.ci/run` of commit 9bf4e09 in a clean clone with an empty HOME (started 23:32 on 2026-12-24) took 6259 s
@@ -8,7 +19,7 @@ the drawn blocks' configurations beside its last runs (sh: spec 179 s and faults
 cuts of this commit (the model's flash deck with a 2 ns largest step, the S/H and MDAC1 block benches on
 trapezoidal integration, `doc/failures.md`, sixth cut) took 58 s off the faults (418 s before) and the S/H's
 spec and faults from 577 and 675 s to 179 and 319 s, but the spec check took as long as in the run of commit 258d64b (5871 s): every one of the
-eight cores ran a simulation from the first minute to the 96th (run folders sampled every 3 minutes), so the spec
+eight cores ran a simulation from the third minute to the 96th (run folders sampled every 3 minutes), so the spec
 check's time is its CPU time over eight. The same five runs as in that run stopped and were rerun (typ offset
 samples 1 and 19, slow offset sample 4, fast offset sample 18, the ramp at typ): a stop falls at the same instant
 of the same run each time (typ offset sample 1 at 2.552 us in this run and in a check run before it), so reruns
