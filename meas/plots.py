@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import codes, linearity
+from . import codes, datasheet, linearity
 from .post import parameters
 from .wave import read
 
@@ -83,17 +83,13 @@ def model_plot(search, output):
 
 
 def offset_plot(search, output):
-    # the offset bench is a command (benches/deck.sh), so each sample's figure is in its command.log
-    offsets = {}
-    for log in Path(search).rglob("command.log"):
-        corner = log.parent.name.split("_sample_")[0]
-        if log.parent.parent.name == "offset" and "_sample_" in log.parent.name:
-            found = [float(line.split("=")[1]) for line in log.read_text().splitlines() if line.startswith("offset_mv = ")]
-            if len(found) != 1:
-                raise ValueError(f"{log} prints {len(found)} offset figures, not one")
-            offsets.setdefault(corner, []).append(found[0])
-    if not offsets:
-        raise FileNotFoundError(f"no offset sample's command.log under {search}")
+    # each sample's printed offset_mv, read as the datasheet's table reads it; every sample must print one
+    samples = [run for run in (Path(search) / "spec" / "offset").glob("*_sample_*") if run.is_dir()]
+    offsets = {corner: values for (bench, name, corner), values in datasheet.figures(search).samples.items()
+               if (bench, name) == ("offset", "offset_mv")}
+    if not samples or sum(len(values) for values in offsets.values()) != len(samples):
+        raise ValueError(f"{len(samples)} offset samples under {search} print "
+                         f"{sum(len(values) for values in offsets.values())} offset figures, not one each")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     # the ramp's 0.64 mV steps, across the row's +-6 mV and one step more on each side
     axes.hist([offsets[c] for c in sorted(offsets)], bins=0.64 * np.arange(-11, 12) - 0.32, label=sorted(offsets))
