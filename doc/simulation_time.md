@@ -24,7 +24,8 @@ check's time is its CPU time over eight. The same five runs as in that run stopp
 samples 1 and 19, slow offset sample 4, fast offset sample 18, the ramp at typ): a stop falls at the same instant
 of the same run each time (typ offset sample 1 at 2.552 us in this run and in a check run before it), so reruns
 cost the same in every whole run. Minutes of each bench, from its run folders (from each run's command line to its
-last write, so wall time with the other runs sharing the cores):
+last write, so wall time with the other runs sharing the cores; report.json gives only the spec check's and the
+faults' seconds, no time for each bench or run):
 
 | bench | runs | minutes in all | longest run | runs rerun | first start, last end (minutes) |
 |---|---|---|---|---|---|
