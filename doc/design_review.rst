@@ -325,7 +325,7 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - Gate the select with the comparator's decided signal.
      - ``dacsel_block`` (the comparator 1 uV from its threshold after an opposite decision, strobe 1.8 ns before
        amplify)
-     - open: the bench shows the fault at slow (the old level on for 1.32 ns of amplify; 0 ns at typ and fast,
+     - open: the bench shows the fault at slow (the old level on for 1.32 ns of amplify, 1.23 ns when rerun on commit 46bf459; 0 ns at typ and fast,
        schematic, with the StrongARM tail of R34); a select gated by each comparator's decided output and an enable latch cleared 0 ns in a side
        copy at every corner but is not landed (``signoff/pending``, dac-select-wait)
    * - R34
