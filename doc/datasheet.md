@@ -60,6 +60,9 @@ after it (latency 2.5 cycles, D changes on rising edges). One LSB is 12.5 mV, an
 PD entry is asynchronous: the amplifiers, comparators, clock drivers and references are cut at once, and VALID
 falls. PD release is synchronised to CLK; RUN rises at the second rising edge after the release, and VALID rises
 on the eighth rising edge that sees RUN, so 0.9 to 1.0 us after the release. CLK must run whenever PD is low.
+PD must be held high while VDD comes up and released only once VDD and CLK are stable, because PD is the
+correction logic's only reset and the init phase follows only a PD release. Powered up with PD low, the converter
+starts without init and VALID can rise while the codes are wrong.
 Codes shown while VALID is low must be ignored; the first code after the internal init phase is wrong by design
 (see the design review's finding on the output common mode after init).
 

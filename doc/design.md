@@ -62,7 +62,7 @@ through the kit's stock OpenROAD flow (`flow/run.sh`).
 | VREF | in | 0.4 V reference (gates only) |
 | IBIAS | in | 1 uA bias current, sunk from a source at VDD |
 | CLK | in | 10 MHz, 50 % duty; must run whenever PD is low |
-| PD | in | power-down, active high; entry is asynchronous, release is synchronised to CLK |
+| PD | in | power-down, active high; entry is asynchronous, release is synchronised to CLK; must be held high while VDD comes up and released once VDD and CLK are stable, because it is the logic's only reset and init follows only its release |
 | s1_1 .. s3_0, f0 .. f6 | out | raw stage and flash decisions (to the correction logic) |
 | CKO | out | the logic's clock, buffered from the p1 phase |
 | RUN | out | PD release after two flops on CLK; the logic counts VALID from it |
