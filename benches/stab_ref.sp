@@ -1,4 +1,4 @@
-* refamp A (normal and boost sense) and B loop gain with ladder, decaps and tap loads
+* refamps A and B, each running and in boost, loop gain with ladder, decaps and tap loads
 .options method=gear reltol=1e-4
 * Two cap nodes in refgen rest on leakage alone outside boost, which leaves the operating point singular at -20 C.
 .options rshunt=1e12
@@ -69,7 +69,17 @@ let tab = -v(fao)/v(fai)
 meas ac ugf_ab_hz when vdb(tab)=0 fall=1
 let phab = 180+180/pi*cph(tab)
 meas ac pm_ab find phab when vdb(tab)=0 fall=1
-let pm_a_boost_deg = pm_ab
+set pmab = "$&pm_ab"
+* refamp B with boost high, as in init
+alter vinja acmag=0
+alter vinjb acmag=1
+ac dec 40 10 1g
+let tbb = -v(vrefn)/v(fbb)
+meas ac ugf_bb_hz when vdb(tbb)=0 fall=1
+let phbb = 180+180/pi*cph(tbb)
+meas ac pm_bb find phbb when vdb(tbb)=0 fall=1
+let pm_b_boost_deg = pm_bb
+let pm_a_boost_deg = $pmab
 let pm_a_deg = $pma
 let pm_b_deg = $pmb
 let pm_deg = pm_a_deg
@@ -79,6 +89,9 @@ end
 if pm_a_boost_deg < pm_deg
   let pm_deg = pm_a_boost_deg
 end
-print pm_a_deg pm_b_deg pm_a_boost_deg pm_deg
+if pm_b_boost_deg < pm_deg
+  let pm_deg = pm_b_boost_deg
+end
+print pm_a_deg pm_b_deg pm_a_boost_deg pm_b_boost_deg pm_deg
 .endc
 .end
