@@ -102,7 +102,8 @@ meas tran tci1 when errci=5m cross=last from=100n to=1.49u
 let vcm_startup_ns = (tc1-100n)*1e9
 let vcmi_startup_ns = (tci1-100n)*1e9
 let vrefp_startup_ns = (tp1-100n)*1e9
-print vrefp_startup_ns vcm_startup_ns vcmi_startup_ns vrefp_err_end_init_mv vcm_err_end_init_mv vcmi_err_end_init_mv
+let vrefn_startup_ns = (tn1-100n)*1e9
+print vrefp_startup_ns vrefn_startup_ns vcm_startup_ns vcmi_startup_ns vrefp_err_end_init_mv vcm_err_end_init_mv vcmi_err_end_init_mv
 meas tran vpmax max v(vrefp) from=100n to=1.49u
 meas tran vnmax max v(vrefn) from=100n to=1.49u
 let vrefp_overshoot_mv = (vpmax-vpf)*1e3

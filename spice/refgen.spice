@@ -18,8 +18,11 @@ XWt60 t60 vss cparasitic c=1.5f
 .subckt refgen_core vref fai fao fbb sd pd boost vbn vbp vrefp vrefn vcm vcmi t45 t50 t55 t65 t70 t75 vdd vss
 
 * refamp A: VREFP from its own sense divider sa; refamp B: VREFN in unity feedback
+* B's boost input is tied low. Boost adds ~8 dB of loop gain around the crossover; A reads the 1:1 divider sd
+* meanwhile, so its crossover stays near 5.5 MHz, but B in unity feedback would cross at ~11 MHz with 47 deg at
+* fast. Unboosted, VREFN still settles to 2 mV before VCM does.
 XA vref fai vrefp pd boost vbn vbp vdd vss refamp
-XB vref fbb vrefn pd boost vbn vbp vdd vss refamp
+XB vref fbb vrefn pd vss vbn vbp vdd vss refamp
 
 * start-up sense for refamp A
 * While boost is high, A reads sd, a 1:1 capacitive divider of VREFP, instead of sa. Both caps start
