@@ -1,4 +1,4 @@
-* refamps A and B, each running and in boost, loop gain with ladder, decaps and tap loads
+* refamps A and B, each running and with boost high, loop gain with ladder, decaps and tap loads
 .options method=gear reltol=1e-4
 * Two cap nodes in refgen rest on leakage alone outside boost, which leaves the operating point singular at -20 C.
 .options rshunt=1e12
@@ -60,7 +60,7 @@ let phb = 180+180/pi*cph(tb)
 meas ac pm_b find phb when vdb(tb)=0 fall=1
 meas ac a0_b_db find vdb(tb) at=10
 set pmb = "$&pm_b"
-* refamp A in boost: it reads the capacitive divider sd, and its output stage is boosted
+* refamp A in boost: it reads the capacitive divider sd, and its input pair's degeneration is shortened
 alter vinjb acmag=0
 alter vinja acmag=1
 alter vbst dc = $vbs

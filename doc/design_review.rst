@@ -53,9 +53,9 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - Refamp A's loop held the tap decaps, and no bench measured it.
      - serious
      - Refamp A senses VREFP through a divider of its own, so the taps are outside its loop.
-     - ``stability`` (refamps A, B and A in boost); ``ramp`` prints VREFP - VREFN at the end of amplify
+     - ``stability`` (refamps A and B, each running and with boost high); ``ramp`` prints VREFP - VREFN at the end of amplify
        phases (vref_spread_mv)
-     - closed: refamps A, B and A in boost 68.6 deg worst (fast, design run of ``stab_ref.sp``); VREFP - VREFN at the end of amplify spreads by 2.06 / 1.75 / 2.71 mV over the ramp (typ / slow / fast, ramp check runs), over the plan's 2 mV at typ and fast, with no missing code
+     - closed: refamps A and B, running and with boost high, 72.3 / 75.5 / 68.0 deg worst (typ / slow / fast, A boosted; ``stability`` check runs of commit ed71f78, refamp B's boost input tied low, see the design failures); VREFP - VREFN at the end of amplify spreads by 2.06 / 1.75 / 2.71 mV over the ramp (typ / slow / fast, ramp check runs), over the plan's 2 mV at typ and fast, with no missing code
    * - R5
      - The wake-up figure was optimistic by a cycle.
      - serious

@@ -45,7 +45,7 @@ in ngspice, so SNDR on transistors is that of a noiseless transient; the model's
 | wake-up, stretch | <= 500 ns | as above | wakeup | missed (stretch) |
 | power-down current | <= 5 uA | 2.86 uA (CLK stopped before PD), 3.07 uA with CLK running; 39 % margin | pd, fast | met |
 | active power | <= 2.5 mW | 2.02 mW (1.68 mA); 19 % margin | power, typ | met |
-| loop phase margin | >= 60 deg | 68.0 / 74.2 / 62.7 deg worst (typ / slow / fast; the S/H and MDAC1 loops cut in their extracted netlists), 4 % margin | stability | met |
+| loop phase margin | >= 60 deg | 68.0 / 74.2 / 62.7 deg worst (typ / slow / fast; the S/H and MDAC1 loops cut in their extracted netlists), 4 % margin; reference amplifiers A and B, each running and with boost high, 72.3 / 75.5 / 68.0 deg worst (A boosted), B with boost high 73.7 / 76.1 / 69.2 deg (its boost input is tied low), from the stability check runs of commit ed71f78, whose worst figures are those of the whole run | stability | met |
 | CM loop phase margin | >= 45 deg | 53.2 / 47.9 / 56.2 deg worst (typ / slow / fast), 7 % margin | stability | met |
 | wake-up, final code against the input | <= 2 LSB | 0 at every corner, both wake-ups | wakeup | met |
 | wake-up, codes under VALID outside +-1 LSB | 0 | 0 at every corner | wakeup | met |

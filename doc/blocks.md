@@ -41,6 +41,7 @@ are short or stacked.
 | flash: worst threshold error at its input, own references (`flash_block.sp`) | 1.02 mV | 2.66 mV | 2.03 mV | design run |
 | taps: largest move at the strobes (`refgen_block.sp`; at most 10 mV) | 5.0 mV | 3.8 mV | 6.4 mV | design run |
 | VREFP start-up to 2 mV from all-zero, 22 pF of init load on VCM | 225 ns | 316 ns | 443 ns | design run |
+| VREFN start-up to 2 mV from all-zero, refamp B unboosted | 271 ns | 234 ns | 297 ns | `signoff sim` on commit ed71f78 |
 | VCM start-up to 5 mV, same load | 313 ns | 569 ns | 473 ns | design run |
 | VCM error when init ends | -4.5 mV | -58.5 mV | +52.8 mV | design run |
 | VREFP error against 2 x VREF | -1.30 mV | -1.28 mV | -1.61 mV | design run |

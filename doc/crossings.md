@@ -118,6 +118,20 @@ least 1 ns).
 | current, running (uA) | 161 | 143 | 178 | 143 | 148 | 167 | 177 | 149 | 172 |
 | current in PD (uA) | 0.13 | 0.13 | 0.50 | 0.13 | 0.14 | 0.39 | 0.16 | 0.11 | 0.51 |
 
+The reference benches were run again on commit ed71f78, in which refamp B runs unboosted, at the three corners and
+the six crossings (`signoff sim benches/blocks.toml refgen_block refgen_initload --corner ...`). Nothing misses,
+and VREFN reaches 2 mV ahead of VCM everywhere, with no overshoot:
+
+| figure | typ | slow | fast | ss_cold | ss_hot | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| VREFN start-up from all-zero (ns) | 271 | 234 | 297 | 234 | 296 | 284 | 238 | 215 | 325 |
+| VREFP start-up from all-zero (ns) | 227 | 309 | 445 | 309 | 303 | 298 | 182 | 198 | 314 |
+| VCM start-up from all-zero (ns) | 317 | 575 | 473 | 575 | 593 | 491 | 479 | 497 | 542 |
+| init load on VCM (`refgen_initload.sp`, pF) | 23.3 | 24.2 | 23.1 | 24.2 | 24.6 | 23.2 | 21.8 | 21.1 | 26.3 |
+
+The init load measured here is above the 22 pF that `refgen_block.sp` connects at every point but ss_bcs and
+ff_cold_high (26.3 pF at ff_wcs); the reference deck has not been rerun with the larger load.
+
 ## S/H (`sh_block.sp`, extracted)
 
 | figure | typ | slow | fast | ss_cold | ss_hot | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs |

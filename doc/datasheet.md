@@ -95,7 +95,7 @@ MDAC1 extracted and every other block from its schematic with estimated wire loa
 | SNDR, near-Nyquist tone, model | >= 34 dB | 34.68 to 37.43 / 35.46 to 37.82 / 35.73 to 37.63 dB (mean 36.63 / 36.96 / 36.91); SFDR 49.8 to 54.1 dB; ENOB 5.47 to 5.99; noise an estimate from .noise | model (1024 samples) | 10 mismatch samples at each corner |
 | SNDR, model, without mismatch | >= 34 dB (the project's row) | 36.70 / 36.87 / 36.96 dB | model | every corner |
 | model against transistors, offset and gain | <= 0.25 LSB | offset 0.009 / 0.018 / 0.016 LSB, gain 0.020 / 0.037 / 0.031 LSB | ramp | every corner |
-| amplifier phase margin | >= 60 deg | worst 74.2 / 68.0 / 62.7 deg (S/H and MDAC1 loops cut in their extraction) | stability | every corner |
+| amplifier phase margin | >= 60 deg | worst 74.2 / 68.0 / 62.7 deg (S/H and MDAC1 loops cut in their extraction); reference amplifiers A and B, running and with boost high, worst 75.5 / 72.3 / 68.0 deg (A boosted), B with boost high 76.1 / 73.7 / 69.2 deg (stability check runs of commit ed71f78) | stability | every corner |
 | CM loop phase margin | >= 45 deg | worst 47.9 / 53.2 / 56.2 deg | stability | every corner |
 | output CM at the end of amplify, worst amplifier | within 30 mV of VCM (the project's row) | 31.3 / 57.9 / 93.2 mV (MDAC1; S/H 17.8 / 33.7 / 55.5 mV) | ramp | every corner; missed |
 | correction logic | 0 failures, 0 unknowns, slack >= 0, 0 violations | 0 failures over 1194 codes, 0 unknown outputs, setup 9.01 / 9.60 ns and hold 0.375 / 0.127 ns (slow / fast), 0 violations | logic, flow | once |

@@ -76,7 +76,8 @@ release at 10 MHz), and every code shown under VALID is within 1 LSB of its sett
 In power-down the OTAs, comparators, clock drivers and reference amplifiers are cut, VREFP and VREFN are clamped to
 VSS, and only the bias diode (the 1 uA of IBIAS) and leakage remain. After release, init holds every OTA off with
 its outputs and summing nodes tied to VCM and its CMFB capacitors preset, for two clock cycles after the
-synchronised release, while the references start with boosted amplifiers. With the references of this revision,
-VCM is up before init ends. Each NMOS-input amplifier (S/H and MDAC1) bleeds about 2.5 uA from each first-stage
+synchronised release, while the references start up. Refamp A (VREFP) starts boosted, with its input pair's
+degeneration shortened, while refamp B (VREFN) runs unboosted because in unity feedback a boosted loop would cross
+too high for its phase margin. With the references of this revision, VCM is up before init ends. Each NMOS-input amplifier (S/H and MDAC1) bleeds about 2.5 uA from each first-stage
 output, so that it can never rest with its outputs low: without it the S/H came out of init at slow with its
 outputs at 0.17 V and stayed there (see the design failures).

@@ -49,6 +49,18 @@ so the 2 MHz loop settled slowly; making the tap exactly compensated during star
 discharges, its input pair runs at 4.5 times the transconductance, and a 0.12 pF cap on the tap sets up the hand-over.
 Start-up to 2 mV went from 666 to 257 ns at slow (`refgen_block.sp`).
 
+**Refamp B's loop in boost had 47.5 deg at fast.** Boost shortens the input pair's degeneration in both reference
+amplifiers, which adds about 8 dB of loop gain around the crossover. Refamp A reads the 1:1 divider meanwhile, so
+its crossover stays near 5.5 MHz, but refamp B is in unity feedback and crossed at about 11 MHz with 57.5 / 63.9 /
+47.5 deg (typ / slow / fast) and 46.3 deg at ff, 1.08 V, 85 C. The stability bench had cut B only unboosted, so it
+never saw this. A slower lead network (RN and CN at 2 and 1.5 times) gave 68.6 deg at fast, but in both amplifiers
+it doubled VREFP's start-up at typ, and switched in only while boosted it slowed VREFN to 314 to 330 ns and VREFP to
+467 to 491 ns at slow. A longer boost shunt or that lead on B alone needs a parameter per instance, which the leaf
+netlists cannot carry (xschem writes none on the .subckt line of a cell netlisted as its own top). Refamp B's boost
+input is now tied low, so its loop in init is its running loop (73.7 / 76.1 / 69.2 deg, stability check runs of
+commit ed71f78). VREFN then reaches 2 mV in 271 / 234 / 297 ns instead of 137 / 131 / 211 ns, still ahead of VCM at
+every corner and crossing, and the wake-up is unchanged (`refgen_block.sp`, `wakeup`).
+
 **Boosting the gain device stepped both rails.** A boosted copy of the gain device made the slew fast, but switching
 it off moved VREFP and VREFN by 25 mV. It was dropped.
 
