@@ -4,7 +4,7 @@ Design review
 The plan of safpipe6 was reviewed twice before any circuit existed, and the first transistor cut was reviewed
 against its whole sign-off run. This table keeps every finding with its severity, what the design does about it,
 the test or run that covers it, and its status. A status names the run it rests on; "open" means that no run shows
-the finding closed yet. The README's figures come from the whole sign-off run of commit 9bf4e09. "Check runs" of
+the finding closed yet. The README's figures come from the whole sign-off run of commit 1315fd7. "Check runs" of
 the first reviews are ``signoff sim`` runs of one converter bench at a corner on the circuits of commit 297dfb3; "make blocks"
 and "design runs" are the block-bench runs kept in ``doc/blocks.md``.
 
@@ -55,7 +55,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - Refamp A senses VREFP through a divider of its own, so the taps are outside its loop.
      - ``stability`` (refamps A and B, each running and with boost high); ``ramp`` prints VREFP - VREFN at the end of amplify
        phases (vref_spread_mv)
-     - closed: refamps A and B, running and with boost high, 72.3 / 75.5 / 68.0 deg worst (typ / slow / fast, A boosted; ``stability`` check runs of commit ed71f78, refamp B's boost input tied low, see the design failures); VREFP - VREFN at the end of amplify spreads by 2.06 / 1.75 / 2.71 mV over the ramp (typ / slow / fast, ramp check runs), over the plan's 2 mV at typ and fast, with no missing code
+     - closed: refamps A and B, running and with boost high, 72.3 / 75.5 / 68.0 deg worst (typ / slow / fast, A boosted; whole run of commit 1315fd7, refamp B's boost input tied low, see the design failures); VREFP - VREFN at the end of amplify spreads by 2.11 / 1.75 / 2.99 mV over the ramp (typ / slow / fast, same run), over the plan's 2 mV at typ and fast, with no missing code
    * - R5
      - The wake-up figure was optimistic by a cycle.
      - serious
@@ -87,7 +87,7 @@ Findings R1 to R9 were serious; R10 to R14 are lesser ones that the plan states.
      - The model comparison runs inside the ramp bench; decks save only what they measure; KLU for the
        transients; the drawn blocks use few, tall fingers.
      - CI wall time and each bench's minutes in the README
-     - open, over the aim: the whole .ci/run of commit 9bf4e09 in a clean clone took 6259 s here (spec check 5887 s, every core busy to its 96th minute; bench minutes in ``doc/simulation_time.md``), as the run of commit 258d64b (6302 s); a second whole run, of commit d94f135, took 5771 s with the same figures; against 4729 s for commit f038e84: the converter costs 14 % more CPU per simulated microsecond, the model's decks fed by the real blocks 1.6 times more, and five runs stop and are rerun each time. The sixth cut (flash deck's step, trapezoidal block benches) took minutes off the faults and the drawn blocks' configurations but not off the spec check. The landing CI of commit a353ec4 took 1.14 times as long as here; the run of commit ea78e2b had passed the 120-minute limit
+     - open, over the aim: the whole .ci/run of commit 1315fd7 in a clean clone took 6628 s here (spec check 6292 s; the ramp's tries ran two at a time, see the design failures); that of commit 9bf4e09 took 6259 s (spec check 5887 s, every core busy to its 96th minute; bench minutes in ``doc/simulation_time.md``), as the run of commit 258d64b (6302 s); a second whole run, of commit d94f135, took 5771 s with the same figures; against 4729 s for commit f038e84: the converter costs 14 % more CPU per simulated microsecond, the model's decks fed by the real blocks 1.6 times more, and five runs stop and are rerun each time. The sixth cut (flash deck's step, trapezoidal block benches) took minutes off the faults and the drawn blocks' configurations but not off the spec check. The landing CI of commit a353ec4 took 1.14 times as long as here; the run of commit ea78e2b had passed the 120-minute limit
    * - R10
      - Refamp A could not reach 0.8 V.
      - lesser
@@ -273,7 +273,7 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - ``stability`` at every corner; ``tests/test_cut.py``
      - closed on the check runs of the stability bench (commit c2b6601): 68.3 / 71.5 / 62.9 deg worst and CM
        53.6 / 48.3 / 56.6 deg (typ / slow / fast, extracted); the 65 deg aim is missed by MDAC1's sampling loop
-       at fast (62.9 deg); in the whole run of commit 9bf4e09 68.0 / 74.2 / 62.7 deg worst and CM 53.2 / 47.9 /
+       at fast (62.9 deg); in the whole run of commit 1315fd7 68.0 / 74.2 / 62.7 deg worst and CM 53.2 / 47.9 /
        56.2 deg
    * - R27
      - Wire loads missing on most schematic nets.
@@ -347,8 +347,8 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
      - The ramp bench prints every amplifier's output CM against the converter's VCM at the end of amplify, and
        the project's row output_cm holds it to 30 mV.
      - ``ramp`` at every corner (row output_cm)
-     - open: printed, and missed at every corner (whole run of commit 9bf4e09: MDAC1 57.9 / 31.3 / 93.2 mV, S/H
-       33.7 / 17.8 / 55.5 mV, typ / slow / fast; ``signoff/pending``); ``cm_block`` (block
+     - open: printed, and missed at every corner (whole run of commit 1315fd7: MDAC1 57.9 / 31.3 / 93.5 mV, S/H
+       33.8 / 18.1 / 55.5 mV, typ / slow / fast; ``signoff/pending``); ``cm_block`` (block
        deck, extracted) splits it into about 10 mV static, 13 to 35 mV of CMFB switch charge and vbn kick, and a
        charge-like remainder that larger CMFB capacitors halve (``doc/failures.md``)
    * - R36
@@ -368,7 +368,7 @@ runs of one bench on the circuits of commit 9398479 (S/H and MDAC1 extracted, ev
        every figure names schematic or extracted; the datasheet shows its plots.
      - the README, ``doc/design.md`` and the datasheet read against the netlists and records
      - closed for this revision's documents: the README and datasheet give the figures of the whole run of
-       commit 9bf4e09, the datasheet its plots, the charge taken from the column per sample and the input
+       commit 1315fd7, the datasheet its plots, the charge taken from the column per sample and the input
        capacitance (sine), and the model's input-referred noise with the terms it holds
    * - R38
      - Two layout scripts, one copied into the other.

@@ -78,30 +78,30 @@ real-number model with parameters from block simulations at the same corner; its
 The table of every printed figure, with its least, typical and greatest value over the corners and the mean and
 sigma of the mismatch runs, is generated from the last whole sign-off run into `doc/datasheet_figures.md`
 (`make datasheet`). The specification's limits and where each stands, all from the whole `.ci/run` of commit
-9bf4e09 in a clean clone (SIGNOFF OPEN: every row met but the project's output_cm; transistors with the S/H and
+1315fd7 in a clean clone (SIGNOFF OPEN: every row met but the project's output_cm; transistors with the S/H and
 MDAC1 extracted and every other block from its schematic with estimated wire loads, unless the bench says model):
 
 | parameter | limit | result: slow / typ / fast | bench | where |
 |---|---|---|---|---|
 | missing codes 1 to 62 | 0 | 0 / 0 / 0 | ramp (128 samples, 0.5 LSB steps) | every corner |
-| DNL, INL | | DNL 1 / 0.5 / 0 LSB, INL 0.56 / 0.47 / 0 LSB (the ramp steps by 0.5 LSB, so errors under 0.25 LSB flip no code) | ramp | every corner |
-| offset error, gain error (least squares) | | -0.023 / -0.015 / 0.001 LSB; -0.041 / -0.079 / -0.012 LSB | ramp | every corner |
+| DNL, INL | | DNL 1 / 0.5 / 0 LSB, INL 0.55 / 0.47 / 0 LSB (the ramp steps by 0.5 LSB, so errors under 0.25 LSB flip no code) | ramp | every corner |
+| offset error, gain error (least squares) | | -0.023 / -0.015 / 0.001 LSB; -0.033 / -0.079 / -0.012 LSB | ramp | every corner |
 | offset, abs(mean) + 3 sigma | <= 6 mV | 4.01 / 4.42 / 5.53 mV (mean 0.13 / 0.03 / -0.06 mV, sigma 1.29 / 1.46 / 1.82 mV; the ramp steps by 0.64 mV) | offset (40 samples across +-1 LSB) | 20 mismatch samples at each corner |
-| S/H held-value deviation from a line | <= 1.5 mV | 0.238 / 0.328 / 0.330 mV | sh_linearity | every corner |
+| S/H held-value deviation from a line | <= 1.5 mV | 0.235 / 0.328 / 0.330 mV | sh_linearity | every corner |
 | wake-up from power-down | <= 1000 ns | 910 / 907 / 906 ns (release just after an edge); 814 / 811 / 810 ns (release just before one) | wakeup (DC input at +0.27 V and -0.33 V) | every corner |
 | power-down current | <= 5 uA | 2.86 uA with CLK stopped, 3.07 uA with CLK running | pd | fast |
 | active power at 10 MS/s | <= 2.5 mW | 2.02 mW (1.68 mA) | power | typ |
 | SNDR, near-Nyquist tone, transistors | >= 34 dB | 36.40 dB, SFDR 45.7 dB, ENOB 5.75 (noiseless transient) | sine (128 samples) | typ |
-| SNDR, near-Nyquist tone, model | >= 34 dB | 34.68 to 37.43 / 35.46 to 37.82 / 35.73 to 37.63 dB (mean 36.63 / 36.96 / 36.91); SFDR 49.8 to 54.1 dB; ENOB 5.47 to 5.99; noise an estimate from .noise | model (1024 samples) | 10 mismatch samples at each corner |
-| SNDR, model, without mismatch | >= 34 dB (the project's row) | 36.70 / 36.87 / 36.96 dB | model | every corner |
-| model against transistors, offset and gain | <= 0.25 LSB | offset 0.009 / 0.018 / 0.016 LSB, gain 0.020 / 0.037 / 0.031 LSB | ramp | every corner |
-| amplifier phase margin | >= 60 deg | worst 74.2 / 68.0 / 62.7 deg (S/H and MDAC1 loops cut in their extraction); reference amplifiers A and B, running and with boost high, worst 75.5 / 72.3 / 68.0 deg (A boosted), B with boost high 76.1 / 73.7 / 69.2 deg (stability check runs of commit ed71f78) | stability | every corner |
+| SNDR, near-Nyquist tone, model | >= 34 dB | 34.66 to 37.43 / 35.46 to 37.82 / 35.73 to 37.63 dB (mean 36.63 / 36.96 / 36.91); SFDR 49.8 to 54.1 dB; ENOB 5.47 to 5.99; noise an estimate from .noise | model (1024 samples) | 10 mismatch samples at each corner |
+| SNDR, model, without mismatch | >= 34 dB (the project's row) | 36.72 / 36.87 / 36.96 dB | model | every corner |
+| model against transistors, offset and gain | <= 0.25 LSB | offset 0.011 / 0.018 / 0.017 LSB, gain 0.023 / 0.035 / 0.031 LSB | ramp | every corner |
+| amplifier phase margin | >= 60 deg | worst 74.2 / 68.0 / 62.7 deg (S/H and MDAC1 loops cut in their extraction); reference amplifiers A and B, running and with boost high, worst 75.5 / 72.3 / 68.0 deg (A boosted), B with boost high 76.1 / 73.7 / 69.2 deg | stability | every corner |
 | CM loop phase margin | >= 45 deg | worst 47.9 / 53.2 / 56.2 deg | stability | every corner |
-| output CM at the end of amplify, worst amplifier | within 30 mV of VCM (the project's row) | 31.3 / 57.9 / 93.2 mV (MDAC1; S/H 17.8 / 33.7 / 55.5 mV) | ramp | every corner; missed |
+| output CM at the end of amplify, worst amplifier | within 30 mV of VCM (the project's row) | 31.3 / 57.9 / 93.5 mV (MDAC1; S/H 18.1 / 33.8 / 55.5 mV) | ramp | every corner; missed |
 | correction logic | 0 failures, 0 unknowns, slack >= 0, 0 violations | 0 failures over 1194 codes, 0 unknown outputs, setup 9.01 / 9.60 ns and hold 0.375 / 0.127 ns (slow / fast), 0 violations | logic, flow | once |
 
 What is not met is listed in `signoff/pending` with its best figure, and the README's results table names the
-run of each figure. The stretch goals are missed: wake-up 910 ns against 500 ns, and model SNDR 34.68 dB at worst
+run of each figure. The stretch goals are missed: wake-up 910 ns against 500 ns, and model SNDR 34.66 dB at worst
 against 36 dB (3 of the 30 samples below 36 dB).
 
 ## Input network and noise
@@ -130,7 +130,7 @@ The other blocks are not drawn yet.
 ## Plots
 
 The curves below are drawn by `make plots` (meas/plots.py) from the records of the whole sign-off run of commit
-9bf4e09, at the
+1315fd7, at the
 typical corner where a plot has one corner, and the layouts by layout/plot.py (`make plots`) and `make flow`.
 
 ![Ramp at the typical corner: codes against input, DNL and INL](plots/ramp.png)

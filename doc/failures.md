@@ -517,7 +517,7 @@ from every node to ground (cshunt) carried all four past their stops, but a sine
 `make typ`, commit c3cac9a) then stopped at 4.55 us, and 100 aF or 1 fF carried that one on. With the logic's XSPICE
 parts taken out (bridges and co-simulation), typ sample 16's time points stayed within 1e-15 s of the stopped run up
 to 302 ns and the run went on; with only one adc_bridge left, on a node that holds still at 1.2 V, it stopped at the
-same instant. So the stop comes with the XSPICE devices' presence, at marginal instants that any small change moves,
+same instant. So that stop came with the XSPICE devices' presence, at marginal instants that any small change moves,
 and no setting was found that removes it; gear carried the two runs tried, at 1.7 times the CPU.
 
 Fix: the converter's decks run from commands (`benches/deck.sh`, `ramp.sh`, `model.sh`, sharing
@@ -530,6 +530,30 @@ way, stopped with trapezoidal integration at 302 ns and ran through on gear, and
 amplifier's headroom change stopped at 8.75 us, 14 minutes into its run, and on gear had reached 4.2 of 14.4 us
 12 minutes later, which puts a late stop of a long deck past its minutes; hence the shorter step first. cshunt is not kept. The StrongARM tail change is back in; a sine at typ with it ran through (36.29 dB,
 `signoff sim`, extracted S/H and MDAC1).
+
+**The ramp at slow ran past its minutes.** In the whole run of commit d307336 all three ramps stopped on their
+first try (typ at 8.75 us, fast at 8.50 us, slow at 13.75 us, 24 minutes into its run). Typ and fast ran through
+with the 5 % shorter step, but slow stopped again at 1.90 us and its gear run had reached 11.2 of 14.4 us when the
+bench's 60 minutes ran out, so missing_codes, model_offset, model_gain and output_cm had no figure at slow; as a
+stop falls at the same instant each time a deck runs, that commit fails so every time. Tried on the typ ramp, each
+a whole run from zero on one thread, against its stop at 8.75254 us: minbreak 1e-13 s and 1e-15 s (with XSPICE
+devices ngspice lets breakpoints come within ten times its smallest step): the same stop; the adc_bridges' band
+0.55 to 0.65 V: past 10.4 us, then stopped by hand; without the dac_bridge, or with the adc_bridges alone:
+stopped at 10.75 us; without rshunt: stopped at 9.55 us; without any XSPICE device (the logic's outputs tied
+off): stopped at 13.70 us, the one stop that named a node, "trouble with node vref". On the slow ramp, by hand: a
+10 % and a 15 % shorter step ran through (1724 and 1750 CPU-s), XMU 0.4 stopped at 12.5 us, cshunt 1 fF at
+3.4 us. So these stops are not the XSPICE devices' alone. VREF, which the bench drives through 1 kOhm onto about
+24 fF of wire and the two reference amplifiers' input gates (a time constant near 24 ps, against steps of 0.1 to
+2 ns, where trapezoidal integration does not damp), was also the node of the model's MDAC deck's stop at 303 ns;
+that lead is not followed yet.
+
+Fix: the ramp's deck runs in up to five tries, two at a time (as it is, with its largest step 5, 10 and 15 %
+shorter, and with gear), each in its own folder; a try that stops frees its slot for the next, and the first try
+in that order that runs through is taken, whatever the order in which they end (`benches/spice.sh`,
+run_spice_tries). In the whole run of commit 1315fd7 the ramp took its second try at typ and fast and its third
+at slow (1.8 ns largest step; the third at typ had stopped at 4.40 us), and the slow ramp bench ended 47 minutes
+into the run, its model part included. The other decks keep the sequential reruns: their stops so far came early
+or their decks are short.
 
 **MDAC2/3 amplifier out of headroom at the bottom of its swing.** The second stage's NMOS stack (0.14 V of
 degeneration, a 1.5 um driver with about 0.22 V of vdsat at ss and 85 C, a cascode biased 0.33 V above ground)

@@ -1,5 +1,35 @@
 # safpipe6 simulation time
 
+## Whole run of commit 1315fd7
+
+The whole `.ci/run` of commit 1315fd7 (refamp B unboosted, the ramp's tries two at a time) in a clean clone with
+an empty HOME (started 18:16 on 2026-12-25) took 6628 s (110 minutes), exit 0: spec check 6292 s, faults 314 s;
+sh spec 181 s and faults 304 s, mdac1 spec 124 s. Stopped and rerun: the ramp at every corner (typ took its second
+try after its first stopped at 8.75 us and its third at 4.40 us; fast its second after 8.50 us; slow its third
+after its first stopped at 13.75 us and its second at 1.90 us), typ offset samples 18 and 19, and fast model
+sample 7 (its MDAC deck). Minutes of each bench from its run folders, as below (wall time with the other runs
+sharing the cores):
+
+| bench | runs | minutes in all | longest run | first start, last end (minutes) |
+|---|---|---|---|---|
+| offset | 60 | 418 | 12.8 | 0, 76 |
+| model (30 mismatch samples and the 3 runs without mismatch) | 33 | 178 | 8.2 | 78, 105 |
+| ramp (transistors in up to two tries at once, then the model on the same ramp) | 3 | 137 | 47.3 | 0, 47 |
+| sine | 1 | 36 | 36.3 | 0, 36 |
+| wakeup | 3 | 20 | 6.9 | 73, 82 |
+| sh_linearity | 3 | 18 | 6.1 | 72, 79 |
+| stability | 3 | 11 | 3.9 | 97, 105 |
+| pd, power | 2 | 7 | 3.7 | 76, 80 |
+| flow | 1 | 1.2 | 1.2 | 101, 103 |
+| logic | 1 | under 0.1 | | 101, 101 |
+
+The ramp's minutes count each run folder once, though two tries ran in it at a time for most of its 35 to 47
+minutes: fast's third try and slow's fourth ran beside the try that was taken and were stopped when it ran through,
+so the ramp took about two cores each for that time. With the sequential reruns the slow ramp had no figure (the
+run of commit d307336, `doc/failures.md`); with the tries it ended at 47 of its 60 minutes. The offset runs took
+54 run-minutes more than in the run of commit 9bf4e09 and ended 10 minutes later, on the same decks but for
+refgen, with the ramps' extra tries sharing the cores.
+
 ## Whole run of commit d94f135
 
 A second whole `.ci/run`, of commit d94f135 (the documents of the run below, the offset histogram's reader and the
