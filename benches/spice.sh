@@ -26,6 +26,17 @@ converter_deck() {
 
 stopped() { grep -qiE "^(error|.*simulation\(s\) aborted|.*timestep too small)" "$1"; }
 
+# shorter_step DECK PERCENT: DECK on stdout with its largest step (tran TSTEP TSTOP TSTART TMAX) PERCENT % shorter
+shorter_step() {
+    awk -v f="$(( 100 - $2 ))" '$1 == "tran" && NF >= 5 && $5 ~ /^[0-9.]+n$/ {
+        $5 = sprintf("%gn", f / 100 * substr($5, 1, length($5) - 1)) } { print }' "$1"
+}
+
+# with_gear DECK: DECK on stdout with gear in place of trapezoidal integration
+with_gear() {
+    sed -e 's/^\.options method=trap/.options method=gear/I' "$1"
+}
+
 # run_spice NAME: ngspice on $SIGNOFF_DIR/NAME.sp into NAME.log. With the XSPICE parts of the co-simulated logic
 # present, a trapezoidal run now and then stops with "timestep too small" at an instant that the same analog
 # circuit without them passes, and that any small change moves (doc/failures.md). Such a deck runs once more,
@@ -42,12 +53,10 @@ run_spice() {
         local at
         at=$(grep -i -m1 -o 'timestep too small; time = [-+0-9.e]*' "$dir/$name.log.$tries" | sed 's/.*= //')
         if [ "$tries" -eq 1 ]; then
-            # tran TSTEP TSTOP TSTART TMAX: TMAX x 0.95
-            awk '$1 == "tran" && NF >= 5 && $5 ~ /^[0-9.]+n$/ { $5 = sprintf("%gn", 0.95 * substr($5, 1, length($5) - 1)) } { print }' \
-                "$dir/$name.sp.$tries" > "$dir/$name.sp"
+            shorter_step "$dir/$name.sp.$tries" 5 > "$dir/$name.sp"
             echo "$name: trapezoidal integration stopped with 'timestep too small' at $at s; the deck runs again with its largest step 5 % shorter"
         else
-            sed -e 's/^\.options method=trap/.options method=gear/I' "$dir/$name.sp.$tries" > "$dir/$name.sp"
+            with_gear "$dir/$name.sp.$tries" > "$dir/$name.sp"
             echo "$name: trapezoidal integration stopped again, at $at s; the deck runs again with gear"
         fi
         status=0
@@ -152,9 +161,8 @@ run_spice_tries() {
 try_deck() {
     case $2 in
         1) cat "$1" ;;
-        5) sed -e 's/^\.options method=trap/.options method=gear/I' "$1" ;;
-        *) awk -v f="$(( 100 - 5 * ($2 - 1) ))" '$1 == "tran" && NF >= 5 && $5 ~ /^[0-9.]+n$/ {
-               $5 = sprintf("%gn", f / 100 * substr($5, 1, length($5) - 1)) } { print }' "$1" ;;
+        5) with_gear "$1" ;;
+        *) shorter_step "$1" "$(( 5 * ($2 - 1) ))" ;;
     esac
 }
 
